@@ -1,0 +1,149 @@
+.. ===========================================================================
+.. design_review.rst  review findings and their coverage
+.. ===========================================================================
+
+=========================
+hokan-mash design review
+=========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case.
+The table gives the failing case, its severity, the fix taken in this design
+and the bench or run that covers it. No limit of the specification was eased
+by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fit bench drove d from a free pseudo-random sequence, so the
+       open-loop first integrator clipped within a few cycles and the fitted
+       g, p and offset were wrong at every corner.
+     - Serious
+     - d comes from an ideal first-order loop run in the model on a seeded
+       multi-level input with held segments. The fit bench fails if v1
+       leaves +-0.5 V.
+     - Not built yet: ``model_replay`` and the fit are on the pending list.
+   * - R2
+     - At t = 0 the latches are metastable and the switched-capacitor CMFB
+       has no DC path, so the outputs start near a rail and the first 20 to
+       50 cycles are lost.
+     - Serious
+     - Every long deck sets the latches, cmc, CMFB plates, outputs and
+       summing nodes with ``.ic``. ``modulator_dc`` fails if either output
+       common mode is more than 5 mV from vcm at cycle 40. Cr >= Cc/4.
+     - ``modulator_dc`` (its post step exits non-zero on the common-mode
+       check).
+   * - R3
+     - A plain folded cascode reaches about 57 dB at ss_1v7_105c by hand
+       estimate.
+     - Serious
+     - Sources and sinks use L >= 2 um, cascodes L >= 1 um. The gain is
+       measured at every corner. Gain boosting is held back unless 60 dB is
+       missed.
+     - ``ota_dc`` at every corner (row ota_dc_gain).
+   * - R4
+     - The 200-cycle transistor run was budgeted at 5 minutes.
+     - Serious
+     - Run times are recorded in the README. Mismatch uses 5 samples and
+       faults are planted on short benches. Long decks set tmax and save only
+       the nodes they need.
+     - Recorded CPU times in the README.
+   * - R5
+     - A least-noise trim over 65,536 cycles picks a neighbouring code too
+       often.
+     - Serious
+     - The trim capture is 262,144 cycles and shorter captures are refused.
+     - Not built yet: the trim procedure is on the pending list.
+   * - R6
+     - Constant-gm bias raises the stacked overdrive at the slow hot corner,
+       which eats the output window.
+     - Serious
+     - The output window is 0.55 to 1.25 V a side. The cascode biases track
+       the stacked devices.
+     - ``ota_dc`` (gain over the output sweep), ``int1_step``, ``dc_error``.
+   * - m1
+     - The leak was written with Cp in the numerator.
+     - Minor
+     - 1 - p1 = Cs1/(Cf1 A0).
+     - Not built yet: the model.
+   * - m2
+     - Strobing on p2 falling while p2d still held the DAC could join vrefp
+       and vrefn through a switched plate.
+     - Minor
+     - The comparators are clocked by p2d and strobe on its falling edge
+       through their own inverter.
+     - ``comp_decide``, ``modulator_dc``.
+   * - m3
+     - A 0.1% band around the ideal step is never entered because of the
+       static gain error, and a step from zero leaves the output window.
+     - Minor
+     - ``int1_step`` runs from -0.4 to +0.4 V and takes its final value from
+       an extended p2.
+     - ``int1_step`` (row int1_settling).
+   * - m4
+     - The hold-phase loop of an integrator is faster than the benched one.
+     - Minor
+     - ``int_loop`` measures both phases and prints ``pm_hold_deg``.
+     - ``int_loop``.
+   * - m5
+     - A CMFB without vdd could only use NMOS switches, which barely conduct
+       near 1 V at ss_1v7_m40c.
+     - Minor
+     - ``cmfb_sc`` has vdd and transmission gates on its vcm and output
+       sides.
+     - ``cmfb_loop``, ``modulator_dc``.
+
+2 Cases from the second review
+==============================
+
+Three further cases were worked from the plan. Each one held for the plan as
+written, and each is now covered as below. Case S1 was shown on the schematic
+at tt_1v8_27c with the d2 output of the modulator tied to vdd through 1 ohm in
+a scratch copy: ``modulator_dc`` printed a DC error of 0.000% of full scale,
+within its row, while ``d2_sign_misses`` read 160 of 160 cycles and the
+second-stage replay error read 28.6% of full scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A second stage that is dead or inverted still passes the DC error row,
+       because the differentiator removes the DC of d2 and d1 alone meets 1%
+       of full scale.
+     - Serious
+     - The ``modulator_dc`` post step checks that each captured decision
+       agrees with the sign of its integrator output beyond 30 mV, and replays
+       each step of the second integrator from the measured v1, v2, d1 and
+       d2.
+     - Project rows ``stage2_function``, ``decision_sign`` on
+       ``modulator_dc``. The replay of v2 in ``model_replay`` is not built
+       yet and is on the pending list.
+   * - S2
+     - The OTA gain was measured only at balance, while the first integrator
+       swings 0.6 V at -6 dBFS.
+     - Serious
+     - ``ota_dc`` sweeps the differential output over +-0.6 V and reports the
+       lowest incremental gain as ``gain_db``.
+     - ``ota_dc`` at every corner (row ota_dc_gain).
+   * - S3
+     - The CMFB margin was measured in the heavily loaded phase only.
+     - Serious
+     - ``cmfb_loop`` runs each OTA in p2 and in p1 with that phase's switch
+       states and loads, and prints the lower margin as ``pm_deg``.
+     - ``cmfb_loop`` (row cmfb_phase_margin).

@@ -1,0 +1,118 @@
+.. ===========================================================================
+.. failures.rst  design failures met, with cause and fix
+.. ===========================================================================
+
+==========================
+hokan-mash design failures
+==========================
+
+Each entry gives what failed, its cause and the fix. All were met on the
+schematic while the first cut was built.
+
+1 Bias
+======
+
+1.1 Bias never started
+   The second branch of the beta multiplier had its drain on an unused net.
+   Its drain was moved to vbp.
+
+1.2 Capacitor-coupled start-up gave out early
+   vbn discharged the start-up node while the loop was still below
+   threshold, and the loop crawled and oscillated against about 24 pF of
+   gate load on vbp. The start-up was replaced by a long PMOS pair gated by
+   vcn, which lifts the start node until the cascode bias exists.
+
+1.3 Negative start-up time on slow ramps
+   On a 100 us ramp the bias current is within 2% of its final value before
+   the supply reaches 95%, and ``bias_start`` printed a negative time, which
+   meets a maximum only by its sign. Such a start now counts as settled at
+   once and prints 0.
+
+2 OTA and CMFB
+==============
+
+2.1 Phase margin of 45 degrees at a feedback factor of 0.62
+   The folding-node pole sat at 130 to 160 MHz. A 1.8 pF MIM capacitor on
+   each output moved the crossover down.
+
+2.2 DC gain of 62 dB with the real CMFB
+   A 50 fF refresh capacitor switched at 10 MHz loads each output like
+   2 Mohm. Cc was cut to 0.1 pF and Cr to 26 fF, the input pair was raised
+   to W/L = 200/1 and the PMOS cascodes were widened to W = 180 um.
+
+2.3 Gain read low on a ramp
+   The output lagged a ramped input by a few percent, which read as about
+   3 dB of gain loss at -0.6 V. ``ota_dc`` now runs a triangle and averages
+   the rising and falling readings at each level.
+
+2.4 Ramp span too short at the fast corner
+   The input span did not reach the +-0.6 V output ends at ff_1v9_m40c and
+   the first gain estimate was 25% high. The span factor was raised from 1.25
+   to 1.6 of the expected span.
+
+2.5 Static output common-mode offset
+   With a switched-capacitor CMFB the output common mode settles where cmc
+   balances the sinks, offset from vcm by the difference between that level
+   and vbn. The sinks run at a lower drain voltage than the bias diode and
+   needed cmc above vbn, which put the output common mode 6.7 mV above vcm,
+   and one mismatch sample of ``modulator_dc`` failed the 5 mV check at cycle
+   40. The sinks were widened in steps to 5% over half the tail, which
+   centres the offset across the corners.
+
+2.6 Step settling of 47 ns at ss_1v7_m40c
+   With 1.8 pF of compensation on each output, the slowest corner, where the
+   bias current falls to 56 uA, took 46.8 ns to settle into 0.1%. The
+   feedback factor in p2 is near 0.5 rather than 0.62, because the input pair
+   adds about 0.9 pF to each summing node, so the loop had margin to spare.
+   The compensation was cut to 1 pF, which gives 36 ns there and still 70
+   degrees of margin at ff_1v9_m40c.
+
+3 Comparator and switches
+=========================
+
+3.1 Comparator hysteresis
+   With the StrongARM outputs driving the NAND latch directly, a 1 mV input
+   was decided the same way every cycle, because the latch input load
+   depended on the held state. Inverters now sit between the StrongARM and
+   the latch, and both are in the same state during reset.
+
+3.2 Input switch at 0.9 V, ss_1v7_m40c
+   A transmission gate with a regular NMOS half measured 1025 ohm. The NMOS
+   half is now nfet_01v8_lvt, which gives 718 ohm.
+
+3.3 ``sw_ron`` printed a maximum of zero
+   ``all`` is reserved in the ngspice control language, so the maximum was
+   never updated. The vector was renamed, starts at -1, and the figure is
+   forced to 1e12 unless every path gave a positive drop.
+
+3.4 ``comp_decide`` under mismatch
+   A fixed 0.5 mV input fell inside a sample's offset, so the output never
+   flipped. The bench now finds each sample's trip point first and applies
+   +-0.5 mV about it.
+
+4 Benches
+=========
+
+4.1 Integrator loop gain rising in phase
+   In ``int_loop`` the stage-1 copies shared their reference sources. The
+   voltage injection of one copy reached the other through the 20 ohm
+   reference resistance, because the stage-1 DAC puts each side on a
+   different reference, and Tian's formula gave a phase that rose with
+   frequency. Each copy now has its own supplies, references and bias.
+
+4.2 Settling read after p2 fell
+   ``int1_step`` took the last band crossing over the whole run, which found
+   the disturbance when the extended p2 opened. The run now ends before that
+   edge.
+
+4.3 Slow operating-point search
+   The cmc sweep that centres the output common mode in the loop benches
+   needed gmin stepping at each of 600 points. It is now a 20 mV sweep
+   followed by a 1 mV sweep around the crossing.
+
+5 Logic
+=======
+
+5.1 ``unique case`` ignored
+   Icarus does not honour ``unique`` on a case statement and warned. The
+   qualifier was dropped.

@@ -1,0 +1,69 @@
+* ============================================================================
+* bias.spice  constant-gm bias and cascode voltages
+* ============================================================================
+
+.subckt bias vbn vbp vcn vcp vdd vss
+
+* Beta multiplier
+* 20 uA a branch. XMN1 and XMP2 run at the current density of the OTA tail
+* and folding sources, so vbn and vbp drive those gates directly.
+XMN1    vbn    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
++ as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMP1    vbn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMP2    vbp    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+* K = 4 as four separate copies of XMN1
+XMN2A   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
++ as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2B   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
++ as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2C   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
++ as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2D   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
++ as=2.9 ad=2.9 ps=20.58 pd=20.58
+* About 3.2 kohm sets 20 uA at the typical corner
+XR1     rs     vss    vss    sky130_fd_pr__res_high_po  w=1 l=8.6
+
+* NMOS cascode bias
+* XMCN1 copies the OTA's NMOS cascode density. XMCN2 runs in triode and
+* drops 0.24 V at the typical corner, more where the overdrive is larger,
+* and the sinks' drains follow that drop.
+XMPCN   vcn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMCN1   vcn    vcn    ncx    vss   sky130_fd_pr__nfet_01v8  w=8 l=1 nf=1
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=2.2 l=2 nf=1
++ as=0.638 ad=0.638 ps=4.98 pd=4.98
+
+* PMOS cascode bias
+* The same arrangement for vcp. XMCP2 drops 0.22 V at the typical corner,
+* and the folding nodes sit that far below vdd.
+XMNCP   vcp    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
++ as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCP1   vcp    vcp    pcx    vdd   sky130_fd_pr__pfet_01v8  w=36 l=1 nf=2
++ as=5.22 ad=5.22 ps=36.58 pd=36.58
+XMCP2   pcx    vcp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=10 l=2 nf=2
++ as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* Start-up
+* While vcn is low the long PMOS pair lifts st, and XMS1 pulls vbp down to
+* start the loop. Running, vcn turns the pair off and XMS2 holds st low, so
+* only a few nA of leakage flow once the bias is up.
+XMS3A   stx    vcn    vdd    vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=2 nf=1
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMS3B   st     vcn    stx    vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=2 nf=1
++ as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMS2    st     vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=1 l=1 nf=1
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMS1    vbp    st     vss    vss   sky130_fd_pr__nfet_01v8  w=2 l=1 nf=1
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* Wire loads
+CWRS    rs     vss    5f
+CWNCX   ncx    vss    5f
+CWPCX   pcx    vss    5f
+CWST    st     vss    5f
+CWSTX   stx    vss    5f
+
+.ends bias

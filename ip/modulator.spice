@@ -1,0 +1,35 @@
+* ============================================================================
+* modulator.spice  1-1 cascade modulator, analog core
+* ============================================================================
+
+.subckt modulator vinp vinn vcm vrefp vrefn p1 p1d p2 p2d d1 d2 vdd vss
+
+* Bias
+XBIAS   vbn   vbp   vcn   vcp   vdd   vss   bias
+
+* First stage
+XSW1    vinp  vinn  vcm   vrefp vrefn d1    p1    p1d   p2    p2d
++       cb1p  cb1n  ct1p  ct1n  s1p   s1n   vdd   vss   sw1
+XINT1   cb1p  cb1n  ct1p  ct1n  s1p   s1n   v1p   v1n   vbn   vbp   vcn   vcp
++       p1    p2    vcm   vdd   vss   int1
+XCMP1   v1p   v1n   p2d   d1    d1b   vdd   vss   comparator
+
+* Second stage
+XSW2    v1p   v1n   vcm   vrefp vrefn d1    d2    p1    p1d   p2    p2d
++       bs2p  bs2n  bd1p  bd1n  bd2p  bd2n  ct2p  ct2n  s2p   s2n   vdd   vss
++       sw2
+XINT2   bs2p  bs2n  bd1p  bd1n  bd2p  bd2n  ct2p  ct2n  s2p   s2n   v2p   v2n
++       vbn   vbp   vcn   vcp   p1    p2    vcm   vdd   vss   int2
+XCMP2   v2p   v2n   p2d   d2    d2b   vdd   vss   comparator
+
+* Wire loads between blocks
+CWV1P   v1p   vss   50f
+CWV1N   v1n   vss   50f
+CWV2P   v2p   vss   50f
+CWV2N   v2n   vss   50f
+CWBN    vbn   vss   50f
+CWBP    vbp   vss   50f
+CWCN    vcn   vss   50f
+CWCP    vcp   vss   50f
+
+.ends modulator

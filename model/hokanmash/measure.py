@@ -1,0 +1,149 @@
+# ============================================================================
+# measure.py  capture reading and modulator figures
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE_COUNTS = 4096
+
+
+# ----------------------------------------------------------------------------
+# Captures
+# ----------------------------------------------------------------------------
+
+def read_capture(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such capture")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: capture is empty")
+
+    names = lines[0]
+    if names[0] != "time":
+        raise ValueError(f"{path}: header does not start with time: {' '.join(names)}")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: header repeats a name")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: capture has a header and no rows")
+
+    rows = np.empty((len(lines) - 1, len(names)))
+    for index, fields in enumerate(lines[1:]):
+        line_number = index + 2
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{line_number}: {len(fields)} fields, "
+                             f"header has {len(names)}")
+        try:
+            rows[index] = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{line_number}: non-numeric field") from None
+        if not np.isfinite(rows[index]).all():
+            raise ValueError(f"{path}:{line_number}: non-finite value")
+
+    time = rows[:, 0]
+    steps = np.diff(time)
+    if (steps <= 0).any():
+        line_number = int(np.argmax(steps <= 0)) + 3
+        raise ValueError(f"{path}:{line_number}: time does not increase")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def sample(capture, name, times):
+    """Column `name` at `times`, interpolated linearly."""
+    if name not in capture:
+        raise ValueError(f"capture has no column {name}")
+    time = capture["time"]
+    times = np.asarray(times, dtype=float)
+    if not np.isfinite(times).all():
+        raise ValueError("sample times must be finite")
+    if times.size and (times.min() < time[0] or times.max() > time[-1]):
+        raise ValueError(f"sample times {times.min():g} to {times.max():g} s "
+                         f"leave the capture, {time[0]:g} to {time[-1]:g} s")
+    return np.interp(times, time, capture[name])
+
+
+def bits(capture, name, times, vdd):
+    """Logic levels of column `name` at `times`, threshold vdd/2."""
+    values = np.atleast_1d(sample(capture, name, times))
+    undecided = (values > 0.2 * vdd) & (values < 0.8 * vdd)
+    if undecided.any():
+        first = int(np.argmax(undecided))
+        raise ValueError(f"{name} is undecided at {undecided.sum()} samples, "
+                         f"first {values[first]:.3f} V at sample {first}")
+    return (values > 0.5 * vdd).astype(np.int64)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def sinc2_weights(length):
+    """Two cascaded `length`-cycle averages, 2 length - 1 taps, newest last."""
+    boxcar = np.full(length, 1.0 / length)
+    return np.convolve(boxcar, boxcar)
+
+
+def sinc2_average(y, first=41, last=200, length=80):
+    """Sinc-squared average of y over cycles first..last (cycle 1 is y[0]).
+
+    The triangle of weights ends at cycle `last` and gives cycle `first` a
+    weight of zero, so the window holds exactly 2 length cycles.
+    """
+    y = np.asarray(y, dtype=float)
+    if length < 1 or first < 1:
+        raise ValueError("length and first must be at least 1")
+    if last - first + 1 != 2 * length:
+        raise ValueError(f"cycles {first} to {last} are not {2 * length} cycles")
+    if len(y) < last:
+        raise ValueError(f"y holds {len(y)} cycles, the window ends at {last}")
+    if not np.isfinite(y).all():
+        raise ValueError("y holds non-finite values")
+    window = y[first:last]
+    return float(np.dot(sinc2_weights(length), window))
+
+
+def dc_error_pct_fs(y_average, x_fs, counts_fs=FULL_SCALE_COUNTS):
+    """Error of the averaged output against the input, in % of full scale."""
+    return 100.0 * abs(y_average / counts_fs - x_fs)
+
+
+def sign_misses(v, d, margin):
+    """Samples with abs(v) above margin whose decision d disagrees with sign(v)."""
+    v = np.asarray(v, dtype=float)
+    d = np.asarray(d)
+    if v.shape != d.shape or v.ndim != 1:
+        raise ValueError("v and d must be sequences of equal length")
+    if not np.isin(d, (0, 1)).all():
+        raise ValueError("d must hold only 0 and 1")
+    if not np.isfinite(v).all():
+        raise ValueError("v holds non-finite values")
+    decided = np.abs(v) > margin
+    return int(np.sum(decided & ((v > 0) != (d == 1))))
+
+
+def stage2_step_error(v1, v2, d1, d2, vref=0.8, cs_cf=0.5, cd_cf=0.25):
+    """Rms one-step error of the second integrator, in % of full scale (vref).
+
+    v2[n+1] = v2[n] + cs_cf v1[n] - cd_cf vref (s1[n] + s2[n]), with s = 2d - 1
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (v1, v2, d1, d2)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
+        raise ValueError("v1, v2, d1 and d2 must be sequences of equal length")
+    v1, v2, d1, d2 = arrays
+    if len(v1) < 10:
+        raise ValueError(f"{len(v1)} samples, at least 10 are needed")
+    if not (np.isin(d1, (0, 1)).all() and np.isin(d2, (0, 1)).all()):
+        raise ValueError("d1 and d2 must hold only 0 and 1")
+    if not (np.isfinite(v1).all() and np.isfinite(v2).all()):
+        raise ValueError("v1 and v2 hold non-finite values")
+
+    s1 = 2 * d1 - 1
+    s2 = 2 * d2 - 1
+    predicted = v2[:-1] + cs_cf * v1[:-1] - cd_cf * vref * (s1[:-1] + s2[:-1])
+    error = v2[1:] - predicted
+    return 100.0 * math.sqrt(np.mean(error ** 2)) / vref

@@ -1,0 +1,195 @@
+# ============================================================================
+# test_measure.py  capture reading and modulator figures
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from hokanmash.measure import (bits, dc_error_pct_fs, read_capture, sample,
+                               sign_misses, sinc2_average, stage2_step_error)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ----------------------------------------------------------------------------
+# Captures
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def capture():
+    return read_capture(CASES / "capture_good.txt")
+
+
+def test_good_capture_columns(capture):
+    assert list(capture) == ["time", "v(d1)", "v(d2)", "v(v1)"]
+    assert capture["time"][-1] == pytest.approx(40e-9)
+    assert list(capture["v(v1)"]) == pytest.approx([-0.2, -0.1, 0.0, 0.1, 0.4])
+
+
+@pytest.mark.parametrize("name", [
+    "capture_missing.txt",
+    "capture_empty.txt",
+    "capture_header_only.txt",
+    "capture_no_time.txt",
+    "capture_short_row.txt",
+    "capture_garbled.txt",
+    "capture_nonmonotonic.txt",
+    "capture_repeated_time.txt",
+])
+def test_bad_capture_is_refused(name):
+    with pytest.raises(ValueError):
+        read_capture(CASES / name)
+
+
+def test_sample_interpolates(capture):
+    values = sample(capture, "v(v1)", [5e-9, 35e-9, 40e-9])
+    assert list(values) == pytest.approx([-0.15, 0.25, 0.4])
+
+
+@pytest.mark.parametrize("times", [[-1e-9], [41e-9], [0.0, 45e-9]])
+def test_sample_outside_capture_is_refused(capture, times):
+    with pytest.raises(ValueError):
+        sample(capture, "v(v1)", times)
+
+
+def test_sample_of_missing_column_is_refused(capture):
+    with pytest.raises(ValueError):
+        sample(capture, "v(d3)", [1e-8])
+
+
+def test_bits_at_settled_levels(capture):
+    times = [0.0, 10e-9, 20e-9, 30e-9, 40e-9]
+    assert list(bits(capture, "v(d1)", times, 1.8)) == [0, 1, 1, 0, 0]
+    assert list(bits(capture, "v(d2)", times, 1.8)) == [1, 1, 0, 0, 1]
+
+
+def test_bits_near_the_rails_are_decided(capture):
+    # 1.8 V to 0 V over 10 ns: 1.5 ns in is 1.53 V, above 0.8 vdd
+    assert list(bits(capture, "v(d1)", [21.5e-9, 28.5e-9], 1.8)) == [1, 0]
+
+
+def test_undecided_bit_is_refused(capture):
+    with pytest.raises(ValueError):
+        bits(capture, "v(d1)", [0.0, 25e-9], 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Sinc-squared average
+# ----------------------------------------------------------------------------
+
+def impulse(cycle, cycles=200):
+    y = np.zeros(cycles)
+    y[cycle - 1] = 1.0
+    return y
+
+
+def test_sinc2_of_a_constant_is_the_constant():
+    assert sinc2_average(np.full(200, -1234.0)) == pytest.approx(-1234.0)
+
+
+def test_sinc2_of_a_ramp_is_its_centre():
+    cycle = np.arange(1, 201)
+    assert sinc2_average(2.5 * cycle - 40.0) == pytest.approx(2.5 * 121 - 40.0)
+
+
+def test_sinc2_impulse_weights():
+    assert sinc2_average(impulse(121)) == pytest.approx(1 / 80)
+    assert sinc2_average(impulse(41)) == 0.0
+    assert sinc2_average(impulse(42)) == pytest.approx(1 / 6400)
+    assert sinc2_average(impulse(200)) == pytest.approx(1 / 6400)
+    assert sinc2_average(impulse(40)) == 0.0
+    assert sinc2_average(impulse(201, cycles=240)) == 0.0
+
+
+def test_sinc2_short_triangle():
+    y = [100.0, 1, 2, 3, 4, 5, 6, 7]
+    expected = (1 * 1 + 2 * 2 + 3 * 3 + 4 * 4 + 3 * 5 + 2 * 6 + 1 * 7) / 16
+    assert sinc2_average(y, first=1, last=8, length=4) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("y, window", [
+    (np.zeros(199), {}),
+    (np.zeros(200), {"first": 40}),
+    (np.zeros(200), {"length": 79}),
+    (np.r_[np.zeros(100), np.nan, np.zeros(99)], {}),
+])
+def test_sinc2_refuses_bad_input(y, window):
+    with pytest.raises(ValueError):
+        sinc2_average(y, **window)
+
+
+# ----------------------------------------------------------------------------
+# DC error and sign misses
+# ----------------------------------------------------------------------------
+
+def test_dc_error_in_both_signs():
+    assert dc_error_pct_fs(0.31 * 4096, 0.3) == pytest.approx(1.0)
+    assert dc_error_pct_fs(-0.31 * 4096, -0.3) == pytest.approx(1.0)
+    assert dc_error_pct_fs(0.29 * 4096, 0.3) == pytest.approx(1.0)
+    assert dc_error_pct_fs(0.3 * 4096, -0.3) == pytest.approx(60.0)
+    assert dc_error_pct_fs(0.3 * 8192, 0.3, counts_fs=8192) == pytest.approx(0.0)
+
+
+def test_sign_misses_counts_only_beyond_the_margin():
+    v = [0.5, -0.3, 0.01, -0.2, 0.05]
+    d = [1, 1, 0, 0, 0]
+    assert sign_misses(v, d, 0.05) == 1
+
+
+def test_sign_misses_in_both_orders():
+    assert sign_misses([0.4, -0.1], [0, 1], 0.2) == 1
+    assert sign_misses([-0.1, 0.4], [1, 0], 0.2) == 1
+    assert sign_misses([0.4, -0.1], [0, 1], 0.05) == 2
+    assert sign_misses([-0.4, 0.1], [0, 1], 0.05) == 0
+    assert sign_misses([0.1, -0.4], [1, 0], 0.05) == 0
+
+
+def test_sign_misses_refuses_bad_input():
+    with pytest.raises(ValueError):
+        sign_misses([0.1, 0.2], [1], 0.0)
+    with pytest.raises(ValueError):
+        sign_misses([0.1, 0.2], [1, 2], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Second integrator step
+# ----------------------------------------------------------------------------
+
+def stage2_sequence(added_error=0.0, samples=200):
+    rng = np.random.default_rng(2)
+    v1 = rng.uniform(-0.5, 0.5, samples)
+    d1, d2 = rng.integers(0, 2, size=(2, samples))
+    v2 = np.zeros(samples)
+    for n in range(samples - 1):
+        step = 0.5 * v1[n] - 0.25 * 0.8 * ((2 * d1[n] - 1) + (2 * d2[n] - 1))
+        v2[n + 1] = v2[n] + step + added_error * (-1) ** n
+    return v1, v2, d1, d2
+
+
+def test_stage2_exact_sequence_has_no_error():
+    assert stage2_step_error(*stage2_sequence()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stage2_known_error():
+    # 4 mV a step of 0.8 V full scale is 0.5%
+    assert stage2_step_error(*stage2_sequence(0.004)) == pytest.approx(0.5)
+
+
+def test_stage2_coefficients_matter():
+    v1, v2, d1, d2 = stage2_sequence()
+    assert stage2_step_error(v1, v2, d1, d2, cs_cf=1.0) > 5
+    assert stage2_step_error(v1, v2, d1, d2, cd_cf=0.5) > 5
+    assert stage2_step_error(v1[::-1], v2[::-1], d1[::-1], d2[::-1]) > 5
+
+
+def test_stage2_refuses_bad_input():
+    v1, v2, d1, d2 = stage2_sequence(samples=20)
+    with pytest.raises(ValueError):
+        stage2_step_error(v1, v2[:-1], d1, d2)
+    with pytest.raises(ValueError):
+        stage2_step_error(v1[:9], v2[:9], d1[:9], d2[:9])
