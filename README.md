@@ -45,7 +45,44 @@ corners of the locked limits file. Nothing is drawn or extracted yet, so no
 figure is marked extracted, although the specification asks for the gain and
 settling rows on the extracted first integrator.
 
-RESULTS_TABLE
+The table gives each row of the specification that has a bench, its limit,
+and the worst figure over the four corners (tt_1v8_27c, ss_1v7_105c,
+ss_1v7_m40c, ff_1v9_m40c) with the corner where it falls. The runs are
+recorded in `runs/corners.txt` (`make corners`) and `runs/benches.txt`. Every
+figure is from the schematic.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| ota_dc_gain, lowest incremental gain over +-0.6 V | >= 60 dB | 64.7 dB | ss_1v7_105c | schematic, `ota_dc` |
+| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 36.3 ns | ss_1v7_m40c | schematic, `int1_step` |
+| int_phase_margin, p2 | >= 60 deg | 69.9 deg | ff_1v9_m40c | schematic, `int_loop` |
+| Hold-phase margin, p1 (printed) | | 54.5 deg | ff_1v9_m40c | schematic, `int_loop` |
+| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.9 deg | ss_1v7_m40c | schematic, `cmfb_loop` |
+| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.30 us | ss_1v7_m40c, 1 us | schematic, `bias_start` |
+| dc_error_typical | <= 1 %FS | 0.031 %FS | tt_1v8_27c | schematic, `modulator_dc` |
+| dc_error | <= 1 %FS | 0.094 %FS | ff_1v9_m40c | schematic, `modulator_dc` |
+| dc_error_mismatch, 5 samples | <= 1 %FS | 0.25 %FS | tt_1v8_27c | schematic, `modulator_dc` |
+| power | <= 3 mW | 1.61 mW | tt_1v8_27c | schematic, `modulator_dc` |
+| logic_bench | 0 failures | 0 of 10,721 cycles | | RTL, `logic_bench` |
+| logic_reset | 0 unknown | 0 | | RTL, `logic_reset` |
+| sndr_trimmed, sndr_untrimmed, model_agreement | | not built | | |
+| logic_routing, logic_setup, logic_hold | | not built | | |
+
+The project adds the rows below. They hold the second stage, the comparator
+and the switches to the plan's budgets, and come from the same runs.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | schematic, `modulator_dc` |
+| stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | schematic, `modulator_dc` |
+| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.042 %FS | ff_1v9_m40c | schematic, `modulator_dc` |
+| comparator_decision at 1 mV | <= 3 ns | 1.23 ns | ss_1v7_m40c | schematic, `comp_decide` |
+| comparator_sign | 0 | 0 | every corner | schematic, `comp_decide` |
+| switch_ron | <= 1 kohm | 718 ohm | ss_1v7_m40c | schematic, `sw_ron` |
+
+The output common mode of both integrators at cycle 40 of `modulator_dc` lies
+within -1.2 to +1.0 mV of vcm over the corners and within -2.7 to +3.6 mV
+over the five mismatch samples, against the 5 mV check of the bench.
 
 ## 3 Use
 
