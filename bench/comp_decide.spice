@@ -66,9 +66,10 @@ CWINN   inn    0      50f
 * ----------------------------------------------------------------------------
 * Comparator and its loads
 * ----------------------------------------------------------------------------
-* The comparator carries the 50 fF wire loads of q and qb itself. q gates
-* the DAC of sw1 and the d1 DAC of sw2, with p2d clocking both.
+* q gates the DAC of sw1 and the d1 DAC of sw2, with p2d clocking both.
 XCOMP   inp inn clk q qb vddc 0 comparator
+CWQ     q      0      50f
+CWQB    qb     0      50f
 RP1     p1     0      1k
 RP2     p2     0      1k
 XSW1    vcm vcm vcm vrefp vrefn q p1 p1 p2 clk bp1 bn1 tp1 tn1 vcm vcm vdds 0

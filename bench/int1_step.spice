@@ -56,6 +56,12 @@ XSW1    vinp  vinn  vcm   vrefp vrefn d     p1    p1d   p2    p2d
 +       cbp   cbn   ctp   ctn   sump  sumn  vdd   0     sw1
 XINT1   cbp   cbn   ctp   ctn   sump  sumn  v1p   v1n   vbn   vbp   vcn   vcp
 +       p1    p2    vcm   vdd   0     int1
+CWBP    cbp   0     50f
+CWBN    cbn   0     50f
+CWTP    ctp   0     50f
+CWTN    ctn   0     50f
+CWSP    sump  0     50f
+CWSN    sumn  0     50f
 
 * ----------------------------------------------------------------------------
 * Next stage: comparator, stage-2 switches and capacitors, wiring
@@ -63,6 +69,8 @@ XINT1   cbp   cbn   ctp   ctn   sump  sumn  v1p   v1n   vbn   vbp   vcn   vcp
 CWV1P   v1p   0     50f
 CWV1N   v1n   0     50f
 XCMP    v1p   v1n   p2d   dq    dqb   vdd   0     comparator
+CWDQ    dq    0     50f
+CWDQB   dqb   0     50f
 XSW2    v1p   v1n   vcm   vrefp vrefn d     d     p1    p1d   p2    p2d
 +       bsp   bsn   b1p   b1n   b2p   b2n   ct2p  ct2n  s2p   s2n   vdd   0
 +       sw2
@@ -74,8 +82,16 @@ XC21P   ct2p  b1p   sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
 XC21N   ct2n  b1n   sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
 XC22P   ct2p  b2p   sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
 XC22N   ct2n  b2n   sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
-CWS2P   s2p   0     30f
-CWS2N   s2n   0     30f
+CWBS2P  bsp   0     50f
+CWBS2N  bsn   0     50f
+CWB1P   b1p   0     50f
+CWB1N   b1n   0     50f
+CWB2P   b2p   0     50f
+CWB2N   b2n   0     50f
+CWT2P   ct2p  0     50f
+CWT2N   ct2n  0     50f
+CWS2P   s2p   0     80f
+CWS2N   s2n   0     80f
 
 * ----------------------------------------------------------------------------
 * Start state, output at -0.4 V

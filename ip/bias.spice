@@ -27,24 +27,29 @@ XR1     rs     vss    vss    sky130_fd_pr__res_high_po  w=1 l=8.6
 
 * NMOS cascode bias
 * XMCN1 copies the OTA's NMOS cascode density. XMCN2 runs in triode and
-* drops 0.24 V at the typical corner, more where the overdrive is larger,
-* and the sinks' drains follow that drop.
+* drops about 0.22 V at the typical corner, more where the overdrive is
+* larger, and the sinks' drains follow that drop. It is sized so the sink
+* keeps about 0.1 V over its saturation voltage at 0.55 V out in every
+* corner and crossing, and the cascode gets the rest.
 XMPCN   vcn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
 + as=6.96 ad=6.96 ps=48.58 pd=48.58
-XMCN1   vcn    vcn    ncx    vss   sky130_fd_pr__nfet_01v8  w=8 l=1 nf=1
+XMCN1   vcn    vcn    ncx    vss   sky130_fd_pr__nfet_01v8  w=16 l=1 nf=2
 + as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=2.2 l=2 nf=1
-+ as=0.638 ad=0.638 ps=4.98 pd=4.98
+XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=3 l=2 nf=1
++ as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * PMOS cascode bias
-* The same arrangement for vcp. XMCP2 drops 0.22 V at the typical corner,
-* and the folding nodes sit that far below vdd.
+* The same arrangement for vcp, with XMCP1 at twice the density of the
+* OTA's PMOS cascodes, which lifts the folding nodes by about 30 mV. XMCP2
+* drops about 0.2 V at the typical corner. Its width leaves
+* the folding sources only 40 to 60 mV over saturation with the output at
+* 1.25 V, because the PMOS stack has the least room at 1.7 V.
 XMNCP   vcp    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
 + as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMCP1   vcp    vcp    pcx    vdd   sky130_fd_pr__pfet_01v8  w=36 l=1 nf=2
 + as=5.22 ad=5.22 ps=36.58 pd=36.58
-XMCP2   pcx    vcp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=10 l=2 nf=2
-+ as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCP2   pcx    vcp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=17 l=2 nf=2
++ as=2.47 ad=2.47 ps=17.58 pd=17.58
 
 * Start-up
 * While vcn is low the long PMOS pair lifts st, and XMS1 pulls vbp down to

@@ -59,7 +59,7 @@ XMSCN   crin   p2     cmc    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * Wire loads
-CWCMC   cmc    vss  5f
+* Inner nets only. cmc is loaded by the integrator.
 CWCROP  crop   vss  5f
 CWCRON  cron   vss  5f
 CWCRIP  crip   vss  5f

@@ -130,8 +130,4 @@ CWSN    sn    vss   5f
 CWQI    qi    vss   5f
 CWQBI   qbi   vss   5f
 
-* q and qb run to the switch cells and the logic capture
-CWQ     q     vss   50f
-CWQB    qb    vss   50f
-
 .ends comparator

@@ -27,6 +27,28 @@ CWV1P   v1p   vss   50f
 CWV1N   v1n   vss   50f
 CWV2P   v2p   vss   50f
 CWV2N   v2n   vss   50f
+CWD1    d1    vss   50f
+CWD2    d2    vss   50f
+CWB1P   cb1p  vss   50f
+CWB1N   cb1n  vss   50f
+CWT1P   ct1p  vss   50f
+CWT1N   ct1n  vss   50f
+CWS1P   s1p   vss   50f
+CWS1N   s1n   vss   50f
+CWBS2P  bs2p  vss   50f
+CWBS2N  bs2n  vss   50f
+CWBD1P  bd1p  vss   50f
+CWBD1N  bd1n  vss   50f
+CWBD2P  bd2p  vss   50f
+CWBD2N  bd2n  vss   50f
+CWT2P   ct2p  vss   50f
+CWT2N   ct2n  vss   50f
+CWS2P   s2p   vss   50f
+CWS2N   s2n   vss   50f
+
+* The unused qb outputs carry the same load as q to keep each latch balanced
+CWD1B   d1b   vss   50f
+CWD2B   d2b   vss   50f
 CWBN    vbn   vss   50f
 CWBP    vbp   vss   50f
 CWCN    vcn   vss   50f

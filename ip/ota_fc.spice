@@ -24,17 +24,21 @@ XMSRCN  foldn  vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=480 l=2 nf=24
 + as=69.6 ad=69.6 ps=486.96 pd=486.96
 
 * PMOS cascodes
-* Wide for a low saturation voltage at the top of the output range
-XMCPP   outp   vcp    foldp  vdd   sky130_fd_pr__pfet_01v8  w=180 l=1 nf=18
-+ as=26.1 ad=26.1 ps=185.22 pd=185.22
-XMCPN   outn   vcp    foldn  vdd   sky130_fd_pr__pfet_01v8  w=180 l=1 nf=18
-+ as=26.1 ad=26.1 ps=185.22 pd=185.22
+* 360 um holds the cascode about 50 mV into saturation with the output at
+* 1.25 V in the slow, hot, low-resistance crossing, where the bias current
+* is 1.5 times typical. Wider costs phase margin at the folding node.
+XMCPP   outp   vcp    foldp  vdd   sky130_fd_pr__pfet_01v8  w=360 l=1 nf=24
++ as=52.2 ad=52.2 ps=366.96 pd=366.96
+XMCPN   outn   vcp    foldn  vdd   sky130_fd_pr__pfet_01v8  w=360 l=1 nf=24
++ as=52.2 ad=52.2 ps=366.96 pd=366.96
 
 * NMOS cascodes
-XMCNP   outp   vcn    sinkp  vss   sky130_fd_pr__nfet_01v8  w=40 l=1 nf=4
-+ as=5.8 ad=5.8 ps=41.16 pd=41.16
-XMCNN   outn   vcn    sinkn  vss   sky130_fd_pr__nfet_01v8  w=40 l=1 nf=4
-+ as=5.8 ad=5.8 ps=41.16 pd=41.16
+* 80 um keeps the cascode in saturation with the output at 0.55 V in the
+* hot, high-current crossings
+XMCNP   outp   vcn    sinkp  vss   sky130_fd_pr__nfet_01v8  w=80 l=1 nf=8
++ as=11.6 ad=11.6 ps=82.32 pd=82.32
+XMCNN   outn   vcn    sinkn  vss   sky130_fd_pr__nfet_01v8  w=80 l=1 nf=8
++ as=11.6 ad=11.6 ps=82.32 pd=82.32
 
 * Sinks under common-mode control
 * Half the tail at the same length, 5% wider because the sinks run at a
@@ -46,19 +50,18 @@ XMSINKN sinkn  cmc    vss    vss   sky130_fd_pr__nfet_01v8  w=105 l=2 nf=10
 + as=15.23 ad=15.23 ps=107.9 pd=107.9
 
 * Output compensation
-* 1 pF a side (22 x 22 um) holds the crossover of the integrating loop,
-* at a feedback factor near 0.5, well below the folding-node pole of 150 to
-* 200 MHz. More slows the step at ss_1v7_m40c past 40 ns.
-XCCP    outp   vss    sky130_fd_pr__cap_mim_m3_1  w=22 l=22
-XCCN    outn   vss    sky130_fd_pr__cap_mim_m3_1  w=22 l=22
+* 1.15 pF a side (24 x 24 um) holds the crossover of the hold and gap
+* loops, at a feedback factor near 0.7, below the folding-node pole. More
+* slows the step at ss_1v7_m40c towards 40 ns.
+XCCP    outp   vss    sky130_fd_pr__cap_mim_m3_1  w=24 l=24
+XCCN    outn   vss    sky130_fd_pr__cap_mim_m3_1  w=24 l=24
 
 * Wire loads
+* Inner nets only. The outputs and cmc are loaded by the integrator.
 CWTAIL  tail   vss    5f
 CWFP    foldp  vss    5f
 CWFN    foldn  vss    5f
 CWSP    sinkp  vss    5f
 CWSN    sinkn  vss    5f
-CWOP    outp   vss    30f
-CWON    outn   vss    30f
 
 .ends ota_fc
