@@ -1,4 +1,4 @@
-int_loop loop gain of both integrators by Tian's method, p2 and p1
+int_loop loop gain of both integrators by Tian's method, p2, p1 and non-overlap
 
 * ============================================================================
 * int_loop.spice  integrating loop margins by Tian's method
@@ -34,6 +34,7 @@ XSUP2B  vdd2b vcm2b vrp2b vrn2b vip2b vin2b vbn2b vbp2b vcn2b vcp2b supplies
 * ----------------------------------------------------------------------------
 * Phases held at DC, set for each run
 * ----------------------------------------------------------------------------
+* phase 0 is the non-overlap gap, with every switch open.
 .param phase = 2
 VP1     p1s   0     {phase == 1 ? vdd : 0}
 RP1     p1s   p1    50
@@ -106,7 +107,7 @@ IT2PB   0     o2pb  DC 0 AC 1
 IT2NB   0     o2nb  DC 0 AC 1 180
 
 .control
-foreach phase 2 1
+foreach phase 2 1 0
   alterparam phase = $phase
   reset
 
@@ -148,11 +149,18 @@ foreach phase 2 1
     echo "pm_deg = $&pm2"
     echo "f_unity_mhz = $&f1_mhz"
     echo "f_unity_mhz = $&f2_mhz"
-  else
+  end
+  if $phase = 1
     echo "pm_hold_deg = $&pm1"
     echo "pm_hold_deg = $&pm2"
     echo "f_hold_unity_mhz = $&f1_mhz"
     echo "f_hold_unity_mhz = $&f2_mhz"
+  end
+  if $phase = 0
+    echo "pm_gap_deg = $&pm1"
+    echo "pm_gap_deg = $&pm2"
+    echo "f_gap_unity_mhz = $&f1_mhz"
+    echo "f_gap_unity_mhz = $&f2_mhz"
   end
 end
 .endc

@@ -61,6 +61,9 @@ CLD2    d2    0     20f
 .control
 set wr_singlescale
 set wr_vecnames
+* Time points closer than 0.1 ps print alike at the default precision, and
+* the capture reader refuses a time that does not increase.
+set numdgt=15
 save v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(d1) v(d2) v(vdds) i(VDD)
 tran 0.2n 20.1u 0 1n
 

@@ -10,22 +10,17 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from hokanmash.measure import (bits, dc_error_pct_fs, read_capture, sample,  # noqa: E402
-                               sign_misses, sinc2_average, stage2_step_error)
+from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs,  # noqa: E402
+                               read_capture, sample, sign_misses, sinc2_average,
+                               stage2_step_error)
 from hokanmash.rtl_run import run_cancel_rtl  # noqa: E402
 
-PERIOD = 100e-9
 CYCLES = 200
 FIRST, LAST = 41, 200
 X_FS = 0.3
 TRIM_CODE = 0
 CM_LIMIT = 5e-3
 OFFSET_MARGIN = 30e-3
-
-
-def cycle_time(cycle, offset_ns):
-    """Time in cycle (1-based) at offset_ns after its start."""
-    return (np.asarray(cycle) - 1) * PERIOD + offset_ns * 1e-9
 
 
 def main():
@@ -50,9 +45,9 @@ def main():
     d2 = bits(capture, "d2", t_bit, vdd)
 
     # Common mode at the start of the window
-    t_cm = cycle_time(FIRST - 1, 97.0)
-    cm1 = (sample(capture, "v1p", [t_cm]) + sample(capture, "v1n", [t_cm]))[0] / 2 - vcm
-    cm2 = (sample(capture, "v2p", [t_cm]) + sample(capture, "v2n", [t_cm]))[0] / 2 - vcm
+    t_cm = cycle_time([FIRST - 1], 97.0)
+    cm1 = common_mode(capture, "v1p", "v1n", t_cm, vcm)[0]
+    cm2 = common_mode(capture, "v2p", "v2n", t_cm, vcm)[0]
     print(f"cm1_mv = {cm1 * 1e3:.3f}")
     print(f"cm2_mv = {cm2 * 1e3:.3f}")
 

@@ -10,8 +10,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from hokanmash.measure import (bits, dc_error_pct_fs, read_capture, sample,
-                               sign_misses, sinc2_average, stage2_step_error)
+from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs,
+                               largest_magnitude, read_capture, sample, sign_misses,
+                               sinc2_average, stage2_step_error)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -76,6 +77,56 @@ def test_bits_near_the_rails_are_decided(capture):
 def test_undecided_bit_is_refused(capture):
     with pytest.raises(ValueError):
         bits(capture, "v(d1)", [0.0, 25e-9], 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Cycles and common mode
+# ----------------------------------------------------------------------------
+
+def test_cycle_time_from_the_first_cycle():
+    assert cycle_time(1, 0.0) == 0.0
+    assert list(cycle_time([1, 2, 140], 97.0)) == pytest.approx([97e-9, 197e-9, 13.997e-6])
+    assert cycle_time(3, 49.0, period=200e-9) == pytest.approx(449e-9)
+
+
+@pytest.mark.parametrize("cycle", [0, [1, -2], [1.5]])
+def test_cycle_time_refuses_bad_cycles(cycle):
+    with pytest.raises(ValueError):
+        cycle_time(cycle, 97.0)
+
+
+def test_common_mode_of_a_pair():
+    pair = read_capture(CASES / "capture_pair.txt")
+    values = common_mode(pair, "vp", "vn", [0.0, 5e-9, 10e-9, 20e-9], 0.9)
+    assert list(values) == pytest.approx([0.010, 0.0, -0.010, 0.002])
+
+
+def test_common_mode_of_a_missing_column_is_refused(capture):
+    with pytest.raises(ValueError):
+        common_mode(capture, "v(v1)", "v(v2)", [1e-8], 0.9)
+
+
+def test_largest_magnitude_keeps_its_sign():
+    assert largest_magnitude([0.001, -0.004, 0.003]) == -0.004
+    assert largest_magnitude([2.5]) == 2.5
+
+
+def test_largest_magnitude_in_both_orders():
+    assert largest_magnitude([0.003, -0.005]) == -0.005
+    assert largest_magnitude([-0.005, 0.003]) == -0.005
+    assert largest_magnitude([0.005, -0.003]) == 0.005
+    assert largest_magnitude([-0.003, 0.005]) == 0.005
+
+
+def test_largest_magnitude_tie_is_positive_in_both_orders():
+    assert largest_magnitude([0.002, -0.002]) == 0.002
+    assert largest_magnitude([-0.002, 0.002]) == 0.002
+
+
+@pytest.mark.parametrize("values", [[], [[0.1, 0.2]], [0.1, np.nan], [np.inf], ["x"]])
+def test_largest_magnitude_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        largest_magnitude(values)
 
 
 # ----------------------------------------------------------------------------

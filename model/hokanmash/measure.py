@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE_COUNTS = 4096
+CLOCK_PERIOD      = 100e-9
 
 
 # ----------------------------------------------------------------------------
@@ -78,9 +79,37 @@ def bits(capture, name, times, vdd):
     return (values > 0.5 * vdd).astype(np.int64)
 
 
+def cycle_time(cycle, offset_ns, period=CLOCK_PERIOD):
+    """Time offset_ns into clock cycle `cycle`, with cycle 1 starting at t = 0."""
+    cycle = np.asarray(cycle)
+    if cycle.dtype.kind not in "iu" or (cycle < 1).any():
+        raise ValueError("cycles are whole numbers from 1")
+    return (cycle - 1) * period + offset_ns * 1e-9
+
+
+def common_mode(capture, positive, negative, times, vcm):
+    """(positive + negative) / 2 - vcm at `times`."""
+    return (sample(capture, positive, times) + sample(capture, negative, times)) / 2 - vcm
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign.
+
+    Equal magnitudes of opposite sign resolve to the positive value, so the
+    answer does not depend on the order of the samples.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("values must be a non-empty sequence")
+    if not np.isfinite(values).all():
+        raise ValueError("values hold non-finite samples")
+    magnitude = np.abs(values)
+    return float(values[magnitude == magnitude.max()].max())
+
 
 def sinc2_weights(length):
     """Two cascaded `length`-cycle averages, 2 length - 1 taps, newest last."""

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# =============================================================================
+# modulator_sine_post.py  integrator peaks under a -6 dBFS sine
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+
+from hokanmash.measure import (CLOCK_PERIOD, bits, common_mode, cycle_time,  # noqa: E402
+                               largest_magnitude, read_capture, sample, sign_misses)
+
+WARM = 40
+CM_LIMIT = 5e-3
+OFFSET_MARGIN = 30e-3
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    capture = read_capture(os.path.join(run_dir, "capture.txt"))
+
+    # Record length from the end of the run
+    # The deck stops 50 ns into the cycle after the record, so the last
+    # decision can still be read. A run that stops elsewhere is refused.
+    t_stop = capture["time"][-1]
+    total = int(np.floor(t_stop / CLOCK_PERIOD + 1e-6))
+    if abs(t_stop - total * CLOCK_PERIOD - 50e-9) > 1e-9 or total <= WARM:
+        print(f"capture ends at {t_stop:g} s, not 50 ns after a cycle "
+              f"beyond the {WARM} warm-up cycles", file=sys.stderr)
+        return 1
+    cycles = np.arange(WARM + 1, total + 1)
+    print(f"record_cycles = {len(cycles)}")
+
+    # Integrator outputs at the end of p2, before the strobe
+    t_end = cycle_time(cycles, 97.0)
+    v1 = sample(capture, "v1p", t_end) - sample(capture, "v1n", t_end)
+    v2 = sample(capture, "v2p", t_end) - sample(capture, "v2n", t_end)
+    print(f"v1_peak_v = {abs(largest_magnitude(v1)):.4f}")
+    print(f"v2_peak_v = {abs(largest_magnitude(v2)):.4f}")
+
+    # Decisions of each cycle's strobe, read before the next p2 registers them
+    t_bit = cycle_time(cycles + 1, 49.0)
+    d1 = bits(capture, "d1", t_bit, vdd)
+    d2 = bits(capture, "d2", t_bit, vdd)
+    print(f"d1_sign_misses = {sign_misses(v1, d1, OFFSET_MARGIN)}")
+    print(f"d2_sign_misses = {sign_misses(v2, d2, OFFSET_MARGIN)}")
+
+    # Common mode at the start of the record
+    t_cm = cycle_time([WARM], 97.0)
+    cm1 = common_mode(capture, "v1p", "v1n", t_cm, vcm)[0]
+    cm2 = common_mode(capture, "v2p", "v2n", t_cm, vcm)[0]
+    print(f"cm1_mv = {cm1 * 1e3:.3f}")
+    print(f"cm2_mv = {cm2 * 1e3:.3f}")
+
+    if abs(cm1) > CM_LIMIT or abs(cm2) > CM_LIMIT:
+        print(f"output common mode at cycle {WARM} is more than "
+              f"{CM_LIMIT * 1e3:.0f} mV from vcm", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
