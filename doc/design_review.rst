@@ -70,7 +70,8 @@ by any fix.
      - Serious
      - The output window is 0.55 to 1.25 V a side. The cascode biases track
        the stacked devices.
-     - ``ota_dc`` (gain over the output sweep), ``int1_step``, ``dc_error``.
+     - ``ota_dc`` (gain over the output sweep), ``int1_step``, ``dc_error``,
+       and the crossing runs of ``make crossings``.
    * - m1
      - The leak was written with Cp in the numerator.
      - Minor
@@ -93,8 +94,8 @@ by any fix.
    * - m4
      - The hold-phase loop of an integrator is faster than the benched one.
      - Minor
-     - ``int_loop`` measures both phases and prints ``pm_hold_deg``.
-     - ``int_loop``.
+     - ``int_loop`` measures both phases and the non-overlap gap.
+     - ``int_loop`` (project rows hold_phase_margin and gap_phase_margin).
    * - m5
      - A CMFB without vdd could only use NMOS switches, which barely conduct
        near 1 V at ss_1v7_m40c.
@@ -147,3 +148,79 @@ second-stage replay error read 28.6% of full scale.
      - ``cmfb_loop`` runs each OTA in p2 and in p1 with that phase's switch
        states and loads, and prints the lower margin as ``pm_deg``.
      - ``cmfb_loop`` (row cmfb_phase_margin).
+
+3 Findings on the first cut
+===========================
+
+The landed first cut was read block by block and bench by bench, with short
+runs of single benches, before the first integrator is drawn. The table
+gives each finding with its failing case, its severity, the fix and the
+bench or run that covers it. The OTA headroom at the hot crossings (X1) was
+found in the first crossing runs outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Loads counted twice: outp carried 30 fF in ota_fc, 30 fF in int1 and
+       50 fF in the modulator, cmc its 5 fF in both int1 and cmfb_sc, and
+       the comparator's q and qb their 50 fF inside the cell.
+     - Serious
+     - Each net is loaded once, at the level that owns it. Port-net loads
+       left ota_fc, cmfb_sc and the comparator. Inner-net loads stay in
+       ota_fc and cmfb_sc until each cell is drawn.
+     - Every bench of the modulator. LVS of int1 once it is drawn.
+   * - S2
+     - ``ota_dc`` measured a standalone ota_fc, so once int1 is drawn the
+       gain row would still read the schematic OTA.
+     - Serious
+     - ``ota_dc`` instantiates int1 and drives its summing nodes, with only
+       int1's ports used for the measurement.
+     - ``ota_dc`` (row ota_dc_gain).
+   * - m1
+     - The plate and summing nets between sw1 and int1, and between sw2 and
+       int2, carried no load.
+     - Minor
+     - Those nets carry 50 fF each in the modulator and in every bench that
+       joins a switch cell to an integrator. With the changes of S1 the step
+       at ss_1v7_m40c moved from 36.3 to 36.7 ns.
+     - ``int1_step`` (row int1_settling).
+   * - m2
+     - The hold-phase margin (54.5 degrees at ff_1v9_m40c) was held to
+       nothing and the non-overlap gap was never measured.
+     - Minor
+     - ``int_loop`` also runs the gap with every switch open. Both margins
+       are project rows of at least 45 degrees.
+     - ``int_loop`` (rows hold_phase_margin, gap_phase_margin).
+   * - m3
+     - The gain was read over +-0.6 V, inside the 0.55 to 1.25 V window a
+       side.
+     - Minor
+     - ``ota_dc`` sweeps +-0.7 V. A -6 dBFS sine on transistors (300
+       cycles) peaked at 0.578 V of v1 at ss_1v7_105c, which with 30 mV of
+       comparator offset and 10 mV of common-mode error stays inside 0.7 V.
+     - ``ota_dc``; ``make sine``, recorded in ``runs/sine.txt``.
+   * - m4
+     - No bench started from rest.
+     - Minor
+     - ``powerup`` ramps the supply, references and input in 1 us with no
+       ``.ic`` and runs the whole modulator at 0.3 FS for 139 cycles.
+     - ``powerup`` (rows powerup_common_mode, powerup_common_mode_ripple,
+       powerup_dc_error).
+   * - X1
+     - At the slow, hot, low-resistance crossing the bias runs 1.5 times its
+       typical current and ``ota_dc`` read 59.9 dB over +-0.6 V, with both
+       cascodes out of saturation at the ends of the swing.
+     - Serious
+     - The cascodes were widened and their bias legs retuned (design
+       failures, section 2.7), and the compensation raised to 1.15 pF to
+       keep the hold and gap margins. Gain boosting was not needed.
+     - ``ota_dc`` at every corner and crossing; ``int_loop`` and
+       ``int1_step`` for the stability and speed that the change costs.
+

@@ -7,7 +7,7 @@ hokan-mash design failures
 ==========================
 
 Each entry gives what failed, its cause and the fix. All were met on the
-schematic while the first cut was built.
+schematic, while the first cut was built or while the corners were closed.
 
 1 Bias
 ======
@@ -67,6 +67,35 @@ schematic while the first cut was built.
    The compensation was cut to 1 pF, which gives 36 ns there and still 70
    degrees of margin at ff_1v9_m40c.
 
+2.7 OTA gain lost at the hot crossings
+   ``ota_dc`` read 59.9 dB over +-0.6 V at ss_1v7_105c with low
+   resistance, and over +-0.7 V the output no longer reached -0.7 V. The
+   constant-gm bias runs the OTA at 1.5 times its typical current there, and
+   with 0.55 V or 1.25 V on an output both cascodes fell out of saturation,
+   while the NMOS sink kept 0.19 V more than it needed. The NMOS cascodes
+   were doubled to 80 um with their bias diode, the triode device under vcn
+   was widened from 2.2 to 3 um so the sinks run closer to saturation, the
+   PMOS cascodes were doubled to 360 um and the triode device over vcp was
+   widened from 10 to 17 um, which gives the PMOS cascode the room that the
+   folding source can spare. The worst crossing now reads 61.1 dB over
+   +-0.7 V.
+
+2.8 Hold and gap margins after the wider PMOS cascodes
+   The 360 um cascodes add gate capacitance to the folding nodes, and the
+   hold and non-overlap margins at ff_1v9_m40c fell from 54.8 to 47.6
+   degrees. The output compensation was raised from 1 to 1.15 pF a side,
+   which gives 50.3 degrees there and 37.1 ns of settling at ss_1v7_m40c.
+   1.2 pF gave 51.0 degrees and 37.7 ns, and the smaller value was kept for
+   the settling margin that the drawn integrator will need.
+
+2.9 Common-mode ripple at the slow, cold corner
+   After power-up from rest the common mode of both integrators settles
+   within 2.6 mV of vcm on average at every corner, but at ss_1v7_m40c it
+   dips to -5.1 mV in the cycles where v1 reaches about 0.42 V. The error
+   grows with the square of the differential swing and repeats with the
+   input pattern, so it is steady behaviour and not a start-up residue. The
+   power-up rows hold the window mean to 5 mV and the worst cycle to 10 mV.
+
 3 Comparator and switches
 =========================
 
@@ -109,6 +138,44 @@ schematic while the first cut was built.
    The cmc sweep that centres the output common mode in the loop benches
    needed gmin stepping at each of 600 points. It is now a 20 mV sweep
    followed by a 1 mV sweep around the crossing.
+
+4.4 Gain bench around the first integrator
+   Once ``ota_dc`` drove the summing nodes of int1, Cf turned a 1 Mohm drive
+   into a Miller integrator, and a resistive servo in parallel with Cf would
+   have settled with a time constant near R Cf, 200 us at 100 Mohm. The
+   balance point is now found with a 100 kohm unity-gain servo, the summing
+   nodes are driven through 100 ohm for the open-loop runs, and the rising
+   and falling readings at each output level are interpolated to zero
+   slope, which agrees within 0.03% from 3.5 to 40 time constants a pass.
+
+4.5 First gain estimate 5% high
+   In ``ota_dc`` the step started 55 ns after the first of the three
+   samples that estimate the gain and time constant, so they were not evenly
+   spaced from it. The step now starts on that sample.
+
+4.6 Values lost between transients
+   ngspice keeps a ``let`` vector in the plot of the analysis that made it,
+   so a later ``tran`` lost the estimates. Values that cross a transient are
+   carried with ``set`` or ``.csparam``.
+
+4.7 Offset reading biased by the leak
+   With the step bench's start state the output swings around -0.2 V at
+   zero input, and the leak pulls it back by about 0.1 mV a cycle, up to 20%
+   of the drift of a 1 mV offset. ``int1_offset`` starts at -0.2 V so its
+   swing is centred on zero.
+
+4.8 Capture refused at the fast, hot crossing
+   ``modulator_dc`` at ff_1v7_105c wrote two time points 0.02 ps apart with
+   the same printed value, and the capture reader refused the file because
+   time did not increase. The decks that write captures now print 15
+   digits.
+
+4.9 Undecided bits during the supply ramp
+   The decisions sit mid-rail while the supply rises, so a reader over the
+   whole power-up capture found undecided bits. The power-up post step
+   reads decisions only inside its window, and the sinc2 gives the first
+   cycle of the window zero weight, since the logic replay lacks its
+   history.
 
 5 Logic
 =======
