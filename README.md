@@ -106,7 +106,7 @@ lies within -2.2 to +0.5 mV of vcm over the corners and within -3.4 to
 
 Each block's shortest bench was also run once at the crossings of the
 specification's ranges (`make crossings`, recorded in `runs/crossings.txt`,
-schematic), outside CI. The crossings are slow and cold and slow and hot
+schematic), outside CI. The crossings are slow at both temperature ends
 with low resistance and capacitance (ss_1v7_m40c_rclo, ss_1v7_105c_rclo),
 fast and hot at the low supply (ff_1v7_105c), and fast with high resistance
 and capacitance at both temperature ends (ff_1v9_m40c_rchi,
@@ -120,9 +120,9 @@ largest DC error 0.063% of full scale.
 
 A -6 dBFS sine (0.4 V differential peak, 33.3 kHz) through the whole
 modulator for 300 cycles after 40 of warm-up (`make sine`, recorded in
-`runs/sine.txt`, schematic) gave a first-integrator peak of 0.578 V at ss_1v7_105c (0.573 V at tt_1v8_27c) and a
-second-integrator peak of 0.396 V, with no decision against the sign of its
-integrator. With 30 mV of comparator offset and 10 mV of common-mode error
+`runs/sine.txt`, schematic) gave a first-integrator peak of 0.578 V at
+ss_1v7_105c (0.573 V at tt_1v8_27c) and a second-integrator peak of
+0.396 V, with no decision against the sign of its integrator. With 30 mV of comparator offset and 10 mV of common-mode error
 the first OTA then needs +-0.62 V, inside the +-0.7 V over which `ota_dc`
 reads its gain.
 
