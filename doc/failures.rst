@@ -72,13 +72,13 @@ schematic, while the first cut was built or while the corners were closed.
    resistance, and over +-0.7 V the output no longer reached -0.7 V. The
    constant-gm bias runs the OTA at 1.5 times its typical current there, and
    with 0.55 V or 1.25 V on an output both cascodes fell out of saturation,
-   while the NMOS sink kept 0.19 V more than it needed. The NMOS cascodes
-   were doubled to 80 um with their bias diode, the triode device under vcn
-   was widened from 2.2 to 3 um so the sinks run closer to saturation, the
-   PMOS cascodes were doubled to 360 um and the triode device over vcp was
-   widened from 10 to 17 um, which gives the PMOS cascode the room that the
-   folding source can spare. The worst crossing now reads 61.1 dB over
-   +-0.7 V.
+   while the NMOS sink kept 0.18 V over its saturation voltage. The NMOS
+   cascodes were doubled to 80 um with their bias diode, and the triode
+   device under vcn was widened from 2.2 to 3 um so the sinks run closer to
+   saturation. The PMOS cascodes were doubled to 360 um, and the triode
+   device over vcp was widened from 10 to 17 um, which gives the PMOS
+   cascode the room that the folding source can spare. The worst crossing
+   now reads 61.1 dB over +-0.7 V.
 
 2.8 Hold and gap margins after the wider PMOS cascodes
    The 360 um cascodes add gate capacitance to the folding nodes, and the
