@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs,  # noqa: E402
-                               read_capture, sample, sign_misses, sinc2_average,
-                               stage2_step_error)
+from hokanmash.measure import (bits, cycle_time, dc_error_pct_fs,  # noqa: E402
+                               integrator_common_modes, read_capture, sample,
+                               sign_misses, sinc2_average, stage2_step_error)
 from hokanmash.rtl_run import run_cancel_rtl  # noqa: E402
 
 CYCLES = 200
@@ -45,9 +45,7 @@ def main():
     d2 = bits(capture, "d2", t_bit, vdd)
 
     # Common mode at the start of the window
-    t_cm = cycle_time([FIRST - 1], 97.0)
-    cm1 = common_mode(capture, "v1p", "v1n", t_cm, vcm)[0]
-    cm2 = common_mode(capture, "v2p", "v2n", t_cm, vcm)[0]
+    cm1, cm2 = (cm[0] for cm in integrator_common_modes(capture, [FIRST - 1], vcm))
     print(f"cm1_mv = {cm1 * 1e3:.3f}")
     print(f"cm2_mv = {cm2 * 1e3:.3f}")
 

@@ -10,8 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from hokanmash.measure import (CLOCK_PERIOD, bits, common_mode, cycle_time,  # noqa: E402
-                               largest_magnitude, read_capture, sample, sign_misses)
+from hokanmash.measure import (CLOCK_PERIOD, bits, cycle_time,  # noqa: E402
+                               integrator_common_modes, largest_magnitude,
+                               read_capture, sample, sign_misses)
 
 WARM = 40
 CM_LIMIT = 5e-3
@@ -51,9 +52,7 @@ def main():
     print(f"d2_sign_misses = {sign_misses(v2, d2, OFFSET_MARGIN)}")
 
     # Common mode at the start of the record
-    t_cm = cycle_time([WARM], 97.0)
-    cm1 = common_mode(capture, "v1p", "v1n", t_cm, vcm)[0]
-    cm2 = common_mode(capture, "v2p", "v2n", t_cm, vcm)[0]
+    cm1, cm2 = (cm[0] for cm in integrator_common_modes(capture, [WARM], vcm))
     print(f"cm1_mv = {cm1 * 1e3:.3f}")
     print(f"cm2_mv = {cm2 * 1e3:.3f}")
 

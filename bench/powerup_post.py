@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from hokanmash.measure import (FULL_SCALE_COUNTS, bits, common_mode, cycle_time,  # noqa: E402
-                               dc_error_pct_fs, largest_magnitude, read_capture,
-                               sinc2_average)
+from hokanmash.measure import (FULL_SCALE_COUNTS, bits, cycle_time,  # noqa: E402
+                               dc_error_pct_fs, integrator_common_modes,
+                               largest_magnitude, read_capture, sinc2_average)
 from hokanmash.rtl_run import run_cancel_rtl  # noqa: E402
 
 # Window from well after start-up to the last cycle of the deck
@@ -31,9 +31,7 @@ def main():
     # Common mode at the end of p2, worst cycle and window mean
     # The settled level is held by the mean. The worst cycle also carries a
     # steady ripple that grows with the differential swing.
-    t_end = cycle_time(window, 97.0)
-    cm1_series = common_mode(capture, "v1p", "v1n", t_end, vcm)
-    cm2_series = common_mode(capture, "v2p", "v2n", t_end, vcm)
+    cm1_series, cm2_series = integrator_common_modes(capture, window, vcm)
     cm1 = largest_magnitude(cm1_series)
     cm2 = largest_magnitude(cm2_series)
     cm_mean = largest_magnitude([np.mean(cm1_series), np.mean(cm2_series)])

@@ -189,7 +189,8 @@ found in the first crossing runs outside the project.
      - Minor
      - Those nets carry 50 fF each in the modulator and in every bench that
        joins a switch cell to an integrator. With the changes of S1 the step
-       at ss_1v7_m40c moved from 36.3 to 36.7 ns.
+       at ss_1v7_m40c moved from 36.3 to 36.7 ns (single ``int1_step``
+       runs, schematic).
      - ``int1_step`` (row int1_settling).
    * - m2
      - The hold-phase margin (54.5 degrees at ff_1v9_m40c) was held to
@@ -203,8 +204,9 @@ found in the first crossing runs outside the project.
        side.
      - Minor
      - ``ota_dc`` sweeps +-0.7 V. A -6 dBFS sine on transistors (300
-       cycles) peaked at 0.578 V of v1 at ss_1v7_105c, which with 30 mV of
-       comparator offset and 10 mV of common-mode error stays inside 0.7 V.
+       cycles, schematic) peaked at 0.578 V of v1 at ss_1v7_105c, which
+       with 30 mV of comparator offset and 10 mV of common-mode error stays
+       inside 0.7 V.
      - ``ota_dc``; ``make sine``, recorded in ``runs/sine.txt``.
    * - m4
      - No bench started from rest.
@@ -215,8 +217,9 @@ found in the first crossing runs outside the project.
        powerup_dc_error).
    * - X1
      - At the slow, hot, low-resistance crossing the bias runs 1.5 times its
-       typical current and ``ota_dc`` read 59.9 dB over +-0.6 V, with both
-       cascodes out of saturation at the ends of the swing.
+       typical current and ``ota_dc`` read 59.9 dB over +-0.6 V on the
+       schematic of the first cut, with both cascodes out of saturation at
+       the ends of the swing.
      - Serious
      - The cascodes were widened and their bias legs retuned (design
        failures, section 2.7), and the compensation raised to 1.15 pF to

@@ -68,6 +68,7 @@ schematic, while the first cut was built or while the corners were closed.
    degrees of margin at ff_1v9_m40c.
 
 2.7 OTA gain lost at the hot crossings
+   In single ``signoff sim`` runs of the first cut on the schematic,
    ``ota_dc`` read 59.9 dB over +-0.6 V at ss_1v7_105c with low
    resistance, and over +-0.7 V the output no longer reached -0.7 V. The
    constant-gm bias runs the OTA at 1.5 times its typical current there, and
@@ -78,20 +79,22 @@ schematic, while the first cut was built or while the corners were closed.
    saturation. The PMOS cascodes were doubled to 360 um, and the triode
    device over vcp was widened from 10 to 17 um, which gives the PMOS
    cascode the room that the folding source can spare. The worst crossing
-   now reads 61.1 dB over +-0.7 V.
+   now reads 61.1 dB over +-0.7 V (``make crossings``, schematic).
 
 2.8 Hold and gap margins after the wider PMOS cascodes
    The 360 um cascodes add gate capacitance to the folding nodes, and the
    hold and non-overlap margins at ff_1v9_m40c fell from 54.8 to 47.6
-   degrees. The output compensation was raised from 1 to 1.15 pF a side,
+   degrees (single ``int_loop`` and ``int1_step`` runs on the schematic,
+   as are the figures below). The output compensation was raised from 1 to 1.15 pF a side,
    which gives 50.3 degrees there and 37.1 ns of settling at ss_1v7_m40c.
    1.2 pF gave 51.0 degrees and 37.7 ns, and the smaller value was kept for
    the settling margin that the drawn integrator will need.
 
 2.9 Common-mode ripple at the slow, cold corner
-   After power-up from rest the common mode of both integrators settles
-   within 2.6 mV of vcm on average at every corner, but at ss_1v7_m40c it
-   dips to -5.1 mV in the cycles where v1 reaches about 0.42 V. The error
+   In ``make benches`` (schematic), after power-up from rest the common
+   mode of both integrators settles within 2.6 mV of vcm on average at
+   every corner, but at ss_1v7_m40c it dips to -5.1 mV in the cycles where
+   v1 reaches about 0.42 V. The error
    grows with the square of the differential swing and repeats with the
    input pattern, so it is steady behaviour and not a start-up residue. The
    power-up rows hold the window mean to 5 mV and the worst cycle to 10 mV.

@@ -41,9 +41,9 @@ XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=3 l=2 nf=1
 * PMOS cascode bias
 * The same arrangement for vcp, with XMCP1 at twice the density of the
 * OTA's PMOS cascodes, which lifts the folding nodes by about 30 mV. XMCP2
-* drops about 0.2 V at the typical corner. Its width leaves
-* the folding sources only 40 to 60 mV over saturation with the output at
-* 1.25 V, because the PMOS stack has the least room at 1.7 V.
+* drops about 0.2 V at the typical corner. Its width leaves the folding
+* sources only 40 to 60 mV over saturation with the output at 1.25 V,
+* because the PMOS stack has the least room at 1.7 V.
 XMNCP   vcp    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
 + as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMCP1   vcp    vcp    pcx    vdd   sky130_fd_pr__pfet_01v8  w=36 l=1 nf=2

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs,
+                               integrator_common_modes,
                                largest_magnitude, read_capture, sample, sign_misses,
                                sinc2_average, stage2_step_error)
 
@@ -104,6 +105,19 @@ def test_common_mode_of_a_pair():
 def test_common_mode_of_a_missing_column_is_refused(capture):
     with pytest.raises(ValueError):
         common_mode(capture, "v(v1)", "v(v2)", [1e-8], 0.9)
+
+
+def test_integrator_common_modes_at_the_end_of_p2():
+    capture = read_capture(CASES / "capture_integrators.txt")
+    cm1, cm2 = integrator_common_modes(capture, [1, 2], 0.9)
+    assert list(cm1) == pytest.approx([0.010, -0.050])
+    assert list(cm2) == pytest.approx([-0.020, -0.010])
+
+
+def test_integrator_common_modes_need_both_outputs():
+    pair = read_capture(CASES / "capture_pair.txt")
+    with pytest.raises(ValueError):
+        integrator_common_modes(pair, [1], 0.9)
 
 
 def test_largest_magnitude_keeps_its_sign():

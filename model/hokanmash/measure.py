@@ -9,6 +9,7 @@ import numpy as np
 
 FULL_SCALE_COUNTS = 4096
 CLOCK_PERIOD      = 100e-9
+P2_END_NS         = 97.0
 
 
 # ----------------------------------------------------------------------------
@@ -90,6 +91,13 @@ def cycle_time(cycle, offset_ns, period=CLOCK_PERIOD):
 def common_mode(capture, positive, negative, times, vcm):
     """(positive + negative) / 2 - vcm at `times`."""
     return (sample(capture, positive, times) + sample(capture, negative, times)) / 2 - vcm
+
+
+def integrator_common_modes(capture, cycles, vcm):
+    """Common mode of v1 and of v2 less vcm, at the end of p2 of each cycle."""
+    times = cycle_time(cycles, P2_END_NS)
+    return (common_mode(capture, "v1p", "v1n", times, vcm),
+            common_mode(capture, "v2p", "v2n", times, vcm))
 
 
 # ----------------------------------------------------------------------------
