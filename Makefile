@@ -2,20 +2,27 @@
 # Makefile  hokan-mash build, benches and tests
 # ============================================================================
 
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-VVP      ?= vvp
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+VVP        ?= vvp
 
-SIGNOFF  ?= signoff
-JOBS     ?= 4
-CONFIG   := signoff/hokan_mash.toml
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS  := tt_1v8_27c ss_1v7_105c ss_1v7_m40c ff_1v9_m40c
+SIGNOFF    ?= signoff
+JOBS       ?= 4
+CONFIG     := signoff/hokan_mash.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS    := tt_1v8_27c ss_1v7_105c ss_1v7_m40c ff_1v9_m40c
 
-LOGIC_DIR := $(or $(SIGNOFF_DIR),build/logic)
-RTL       := rtl/mash_cancel.sv
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+DRAWN      := ota_fc cmfb_sc int1
 
-.PHONY: typ corners benches crossings sine test logic-bench logic-reset pytest
+LOGIC_DIR  := $(or $(SIGNOFF_DIR),build/logic)
+RTL        := rtl/mash_cancel.sv
+
+.PHONY: typ corners benches drawn crossings sine layout extract layout-plot test \
+        logic-bench logic-reset pytest
 
 # ----------------------------------------------------------------------------
 # Whole modulator on transistors
@@ -39,6 +46,13 @@ benches:
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) -j $(JOBS) > runs/benches.txt 2>&1; \
 	  status=$$?; cat runs/benches.txt; exit $$status
+
+# The two rows of the drawn first integrator in its own configuration, on
+# the extraction, recorded with any misses.
+drawn:
+	mkdir -p runs
+	$(SIGNOFF) sim signoff/int1.toml ota_dc int1_step -j $(JOBS) > runs/drawn.txt 2>&1; \
+	  status=$$?; cat runs/drawn.txt; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside
 # CI, recorded with any misses.
@@ -68,6 +82,36 @@ sine:
 	status=$$?; cat runs/sine.txt; exit $$status
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The first integrator and its subcells are drawn from the kit's device
+# generators. Magic returns success after a script error, so each GDS is
+# removed first and must exist afterwards.
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	for cell in $(DRAWN); do \
+	  ( cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	      ../../layout/$$cell.tcl > $$cell.log 2>&1 ); \
+	  test -s $(LAYOUT_DIR)/$$cell.gds || { cat $(LAYOUT_DIR)/$$cell.log; \
+	    echo "layout: $$cell.gds was not written" >&2; exit 1; }; \
+	done
+
+# The benches need the drawn cells, and redraw them only when a script
+# is newer than the last drawing.
+$(LAYOUT_DIR)/int1.gds: $(wildcard layout/*.tcl)
+	$(MAKE) layout
+
+typ corners benches drawn crossings sine: $(LAYOUT_DIR)/int1.gds
+
+extract: layout
+	$(SIGNOFF) extract signoff/int1.toml
+
+layout-plot: $(LAYOUT_DIR)/int1.gds
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/int1.gds doc/int1_layout.png
+
+# ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
 
@@ -91,5 +135,5 @@ logic-reset:
 pytest:
 	PYTHONPATH=model $(PYTHON) -m pytest -q tests
 
-test: pytest
+test: pytest layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

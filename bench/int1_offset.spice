@@ -99,22 +99,24 @@ CWS2N   s2n   0     80f
 
 .control
 save v(v1p) v(v1n) v(vcms) v(vrps) v(vrns)
-tran 0.1n 3.4u 0 0.5n
+tran 0.1n 5.4u 0 0.5n
 let v1 = v(v1p) - v(v1n)
 let vcm_out = (v(v1p) + v(v1n)) / 2 - v(vcms)
 let vref = v(vrps)[0] - v(vrns)[0]
 
 * ----------------------------------------------------------------------------
-* Output at the end of p2, cycles 8 to 33
+* Output at the end of p2, cycles 28 to 53
 * ----------------------------------------------------------------------------
 * Each sample is taken 1 ns before p2 falls, so a glitch that repeats every
 * cycle is in every sample and drops out of the differences. Cycle k
-* starts at k * 100 ns, and d is low in even cycles.
-foreach cycle 8 9 10 20 21 31 32 33
+* starts at k * 100 ns, and d is low in even cycles. The window opens at
+* cycle 28 because cmc starts at its typical level, and at ss_1v7_m40c the
+* output common mode needs about 24 cycles to come within 0.1 mV of vcm.
+foreach cycle 28 29 30 40 41 51 52 53
   let t_sample = $cycle * 100n + 95n
   meas tran s_$cycle find v1 at=$&t_sample
 end
-meas tran cm_end find vcm_out at=3.395u
+meas tran cm_end find vcm_out at=5.395u
 
 * ----------------------------------------------------------------------------
 * Gain and drift
@@ -125,12 +127,12 @@ meas tran cm_end find vcm_out at=3.395u
 * swings evenly about that average, which starts near zero, so the leak
 * takes only (1 - p) of the average each cycle and lowers the drift by 1%
 * at most over this window.
-let gain_first = (s_8 - 2 * s_9 + s_10) / (2 * vref)
-let gain_last = (2 * s_32 - s_31 - s_33) / (2 * vref)
+let gain_first = (s_28 - 2 * s_29 + s_30) / (2 * vref)
+let gain_last = (2 * s_52 - s_51 - s_53) / (2 * vref)
 let int1_gain = (gain_first + gain_last) / 2
-let center_first = (s_8 + s_9) / 2
-let center_mid = (s_20 + s_21) / 2
-let center_last = (s_32 + s_33) / 2
+let center_first = (s_28 + s_29) / 2
+let center_mid = (s_40 + s_41) / 2
+let center_last = (s_52 + s_53) / 2
 let drift_first = (center_mid - center_first) / 12
 let drift_last = (center_last - center_mid) / 12
 let drift = (center_last - center_first) / 24

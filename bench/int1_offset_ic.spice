@@ -7,8 +7,8 @@
 
 * cmc and the CMFB plates at their running levels
 .ic v(xint1.cmc)={cmc0}
-.ic v(xint1.xcmfb.crip)={cmc0} v(xint1.xcmfb.crin)={cmc0}
-.ic v(xint1.xcmfb.crop)={vcm} v(xint1.xcmfb.cron)={vcm}
+.ic v(xint1.xcmfb_crip)={cmc0} v(xint1.xcmfb_crin)={cmc0}
+.ic v(xint1.xcmfb_crop)={vcm} v(xint1.xcmfb_cron)={vcm}
 
 * Comparator latch holding the negative decision
 .ic v(xcmp.lp)={vdd} v(xcmp.ln)=0 v(xcmp.qi)=0 v(xcmp.qbi)={vdd}

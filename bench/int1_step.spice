@@ -4,6 +4,10 @@ int1_step first integrator settling, -0.4 V to +0.4 V differential
 * int1_step.spice  first integrator step settling into 0.1%
 * ============================================================================
 
+.include ../ip/bias.spice
+.include ../ip/sw1.spice
+.include ../ip/sw2.spice
+.include ../ip/comparator.spice
 .include ../ip/int1.spice
 
 .param warm = 30

@@ -4,6 +4,7 @@ ota_dc open-loop DC gain of the OTA inside the first integrator
 * ota_dc.spice  first-integrator OTA gain over the output range
 * ============================================================================
 
+.include ../ip/bias.spice
 .include ../ip/int1.spice
 
 * ----------------------------------------------------------------------------
@@ -90,8 +91,8 @@ RFN     outn   sumn   {rserv}
 .param cmc0 = 0.674
 .ic v(outp)={vcm} v(outn)={vcm} v(sump)={vcm} v(sumn)={vcm}
 .ic v(xint1.cmc)={cmc0}
-.ic v(xint1.xcmfb.crip)={cmc0} v(xint1.xcmfb.crin)={cmc0}
-.ic v(xint1.xcmfb.crop)={vcm} v(xint1.xcmfb.cron)={vcm}
+.ic v(xint1.xcmfb_crip)={cmc0} v(xint1.xcmfb_crin)={cmc0}
+.ic v(xint1.xcmfb_crop)={vcm} v(xint1.xcmfb_cron)={vcm}
 .save v(outp) v(outn) v(sump) v(sumn)
 
 .control

@@ -153,7 +153,7 @@ second-stage replay error read 28.6% of full scale.
 ===========================
 
 The landed first cut was read block by block and bench by bench, with short
-runs of single benches, before the first integrator is drawn. The table
+runs of single benches, before the first integrator was drawn. The table
 gives each finding with its failing case, its severity, the fix and the
 bench or run that covers it. The OTA headroom at the hot crossings (X1) was
 found in the first crossing runs outside the project.
@@ -173,16 +173,18 @@ found in the first crossing runs outside the project.
        the comparator's q and qb their 50 fF inside the cell.
      - Serious
      - Each net is loaded once, at the level that owns it. Port-net loads
-       left ota_fc, cmfb_sc and the comparator. Inner-net loads stay in
-       ota_fc and cmfb_sc until each cell is drawn.
-     - Every bench of the modulator. LVS of int1 once it is drawn.
+       left ota_fc, cmfb_sc and the comparator. The drawn ota_fc, cmfb_sc
+       and int1 hold devices only, since their extractions stand in for the
+       inner-net loads, and the level above loads their ports.
+     - Every bench of the modulator. LVS of int1, ota_fc and cmfb_sc.
    * - S2
      - ``ota_dc`` measured a standalone ota_fc, so once int1 is drawn the
        gain row would still read the schematic OTA.
      - Serious
      - ``ota_dc`` instantiates int1 and drives its summing nodes, with only
        int1's ports used for the measurement.
-     - ``ota_dc`` (row ota_dc_gain).
+     - ``ota_dc`` (row ota_dc_gain) on the extraction, in
+       ``signoff/int1.toml`` and ``signoff/hokan_mash.toml``.
    * - m1
      - The plate and summing nets between sw1 and int1, and between sw2 and
        int2, carried no load.
@@ -223,7 +225,9 @@ found in the first crossing runs outside the project.
      - Serious
      - The cascodes were widened and their bias legs retuned (design
        failures, section 2.7), and the compensation raised to 1.15 pF to
-       keep the hold and gap margins. Gain boosting was not needed.
+       keep the hold and gap margins. Gain boosting was not needed. Once the
+       extraction added its output wiring, the compensation came back to
+       1.06 pF (design failures, section 6.6).
      - ``ota_dc`` at every corner and crossing; ``int_loop`` and
        ``int1_step`` for the stability and speed that the change costs.
 

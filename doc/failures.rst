@@ -6,8 +6,10 @@
 hokan-mash design failures
 ==========================
 
-Each entry gives what failed, its cause and the fix. All were met on the
-schematic, while the first cut was built or while the corners were closed.
+Each entry gives what failed, its cause and the fix. Those of sections 1 to
+5 were met on the schematic, while the first cut was built or while the
+corners were closed. Those of section 6 were met while the first integrator
+was drawn and extracted.
 
 1 Bias
 ======
@@ -97,7 +99,9 @@ schematic, while the first cut was built or while the corners were closed.
    v1 reaches about 0.42 V. The error
    grows with the square of the differential swing and repeats with the
    input pattern, so it is steady behaviour and not a start-up residue. The
-   power-up rows hold the window mean to 5 mV and the worst cycle to 10 mV.
+   power-up rows held the window mean to 5 mV and the worst cycle to 10 mV.
+   With the extracted CMFB the worst cycle reads 4.2 mV there (``make
+   benches``), so the worst-cycle row holds the plan's 5 mV again.
 
 3 Comparator and switches
 =========================
@@ -186,3 +190,58 @@ schematic, while the first cut was built or while the corners were closed.
 5.1 ``unique case`` ignored
    Icarus does not honour ``unique`` on a case statement and warned. The
    qualifier was dropped.
+
+6 Layout
+========
+
+6.1 Device cells changed when read back
+   The OTA drawn by its own script passed both DRC decks, but the same OTA
+   inside int1 failed li.1, met1.2 and licon spacing hundreds of times. The
+   int1 script had loaded ota_fc from its .mag files, and the generated
+   device cells, saved and read back, lost geometry finer than Magic's
+   default grid. int1 now reads its subcells from their GDS.
+
+6.2 Merged via cuts at the OTA pins
+   KLayout reported via2.1a (via2 longer than 0.2 um) at the OTA's output
+   pins. The via stack of the parent landed on the pin over the cell's own
+   via, and the two cuts merged. The stacks now stand outside the subcells,
+   and metal2 runs into each pin.
+
+6.3 Dummy ring tied under a capacitor
+   The via2 that tied the dummy ring to vss sat under a dummy's capm and
+   broke capm.8. It moved to a metal3 tab beside the plate.
+
+
+6.4 Output common mode pulled down by the CMFB's clock wiring
+   On the first drawn CMFB the output common mode of both integrators sat
+   about 4 mV lower than on the schematic: -6.1 mV against -1.9 mV in
+   ``int1_offset`` at tt_1v8_27c, and down to -6.3 mV in ``modulator_dc``
+   (``signoff sim`` runs on the extraction). Deleting parasitic groups from
+   the extracted netlist traced it to the couplings of the refresh
+   capacitors' bottom plates (crip, crin) to the clocks. Clock charge left on
+   crip is delivered to cmc when p2 joins them, while what arrives after p2
+   isolates crip is cleared by p1, so a wiring coupling of 0.08 fF to p2
+   against 0.05 fF to p1, and 0.03 fF to p1b, left about 0.09 fC on cmc each
+   cycle. With Cr at 26 fF that is 3 to 4 mV of common mode. The crip wiring
+   was made symmetric between the p1 and p2 switches, the p1 bus extended
+   under it, and a vss shield put between p1b and the refresh plates. The
+   net charge fell to about 0.006 fC a side, and ``int1_offset`` reads
+   -2.4 mV at tt_1v8_27c (``make benches``).
+
+6.5 Offset bench read during the common-mode start
+   On the extraction ``int1_offset`` printed no offset at ss_1v7_m40c,
+   because the two halves of its window drifted differently. cmc starts at
+   its typical level, and at that corner the output common mode starts
+   160 mV high and needs about 24 cycles to settle, which overlapped the
+   window of cycles 8 to 33. The schematic showed the same start and passed
+   only by a narrow margin. The window now spans cycles 28 to 53.
+
+6.6 Step settling at 39.7 ns on the extraction
+   With 1.15 pF of compensation, ``int1_step`` on the extracted first
+   integrator settled in 39.7 ns at ss_1v7_m40c (``signoff sim`` on
+   ``signoff/int1.toml``), against 37.1 ns on the schematic and the 40 ns
+   limit. The extracted output wiring adds about 0.1 pF to each output, and
+   Magic's count of the overlap inside each MIM capacitor another 51 fF.
+   The compensation was cut to 1.06 pF (24 x 22 um), which gives 38.4 ns
+   there (``signoff run signoff/int1.toml``) and moves the hold and gap
+   margins at ff_1v9_m40c from 51.1 to 49.8 degrees.

@@ -58,13 +58,7 @@ XMSCP   crip   p2     cmc    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
 XMSCN   crin   p2     cmc    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
 + as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* Wire loads
-* Inner nets only. cmc is loaded by the integrator.
-CWCROP  crop   vss  5f
-CWCRON  cron   vss  5f
-CWCRIP  crip   vss  5f
-CWCRIN  crin   vss  5f
-CWP1B   p1b    vss  5f
-CWP2B   p2b    vss  5f
+* Devices only: the extraction of layout/cmfb_sc.tcl stands in for the wire
+* loads of the inner nets, and the integrator loads the ports.
 
 .ends cmfb_sc

@@ -50,18 +50,14 @@ XMSINKN sinkn  cmc    vss    vss   sky130_fd_pr__nfet_01v8  w=105 l=2 nf=10
 + as=15.23 ad=15.23 ps=107.9 pd=107.9
 
 * Output compensation
-* 1.15 pF a side (24 x 24 um) holds the crossover of the hold and gap
-* loops, at a feedback factor near 0.7, below the folding-node pole. More
-* slows the step at ss_1v7_m40c towards 40 ns.
-XCCP    outp   vss    sky130_fd_pr__cap_mim_m3_1  w=24 l=24
-XCCN    outn   vss    sky130_fd_pr__cap_mim_m3_1  w=24 l=24
+* 1.06 pF a side (24 x 22 um) holds the crossover of the hold and gap
+* loops, at a feedback factor near 0.7, below the folding-node pole. The
+* extracted output wiring adds about 0.1 pF, and more slows the step at
+* ss_1v7_m40c towards 40 ns.
+XCCP    outp   vss    sky130_fd_pr__cap_mim_m3_1  w=24 l=22
+XCCN    outn   vss    sky130_fd_pr__cap_mim_m3_1  w=24 l=22
 
-* Wire loads
-* Inner nets only. The outputs and cmc are loaded by the integrator.
-CWTAIL  tail   vss    5f
-CWFP    foldp  vss    5f
-CWFN    foldn  vss    5f
-CWSP    sinkp  vss    5f
-CWSN    sinkn  vss    5f
+* Devices only: the extraction of layout/ota_fc.tcl stands in for the wire
+* loads of the inner nets, and the integrator loads the ports.
 
 .ends ota_fc

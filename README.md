@@ -28,50 +28,53 @@ cells are judged by `signoff`, and the parents are included by the benches.
 
 | Cell | Contents |
 |---|---|
-| `ota_fc` | folded cascode, nfet_01v8_lvt input pair, PMOS folding sources, NMOS sinks under CMFB control, 1.15 pF output compensation a side |
+| `ota_fc` | folded cascode, nfet_01v8_lvt input pair, PMOS folding sources, NMOS sinks under CMFB control, 1.06 pF output compensation a side |
 | `cmfb_sc` | switched-capacitor CMFB, Cc = 0.1 pF and Cr = 26 fF, transmission gates, its own clock inverters |
 | `comparator` | StrongARM latch, buffer inverters, NAND SR latch, strobe inverter on p2d |
 | `bias` | beta multiplier with res_high_po and start-up, cascode bias legs |
 | `sw1`, `sw2` | bottom-plate sampling and 1-bit DAC switches, clock inverters and DAC gating |
-| `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2, Cf 4, Cd 1 a side) |
+| `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2, Cf 4, Cd 1 a side); int1 is drawn (section 3) |
 | `modulator` | the whole analog circuit |
 | `rtl/mash_cancel.sv` | cancellation logic, y = 4096 (s1[n-1] + s2[n]) - (4096 - k) s2[n-1] |
 
 ## 2 Results
 
-The figures below come from the schematic with junction areas and estimated
-wire loads, from `signoff sim` runs of each bench on 2026-12-22 at the four
-corners of the locked limits file. Nothing is drawn or extracted yet, so no
-figure is marked extracted, although the specification asks for the gain and
-settling rows on the extracted first integrator.
+The figures below come from `signoff sim` runs of each bench on 2026-12-22
+at the four corners of the locked limits file. The first integrator and its
+OTA and CMFB are drawn (section 3), and every bench that holds them
+simulates their extraction by Magic, capacitance only, int2 included. The
+bias, the switches and the comparators are still schematics with junction
+areas and estimated wire loads. The source column says extracted where the
+bench holds the drawn cells, and schematic where it holds none of them.
 
 The table gives each row of the specification that has a bench, its limit,
 and the worst figure over the four corners (tt_1v8_27c, ss_1v7_105c,
 ss_1v7_m40c, ff_1v9_m40c) with the corner where it falls. The run that made
-each figure is named in the last column: `make corners` is recorded in
-`runs/corners.txt`, and `make benches` in
-`runs/benches.txt`.
+each figure is named in the last column: `make drawn` is recorded in
+`runs/drawn.txt`, `make corners` in `runs/corners.txt`, and `make benches`
+in `runs/benches.txt`. The two rows of the drawn first integrator are also
+held by its own configuration, `signoff/int1.toml`, where the same
+extraction gives the same figures.
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
-| ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 64.1 dB | ss_1v7_105c | schematic, `ota_dc`, `make corners` |
-| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 37.1 ns | ss_1v7_m40c | schematic, `int1_step`, `make benches` |
-| int_phase_margin, p2 | >= 60 deg | 66.2 deg | ff_1v9_m40c | schematic, `int_loop`, `make benches` |
-| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.6 deg | ss_1v7_m40c | schematic, `cmfb_loop`, `make benches` |
-| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.23 us | ss_1v7_m40c, 1 us | schematic, `bias_start`, `make benches` |
-| dc_error_typical | <= 1 %FS | 0.000 %FS | tt_1v8_27c | schematic, `modulator_dc`, `make corners` |
-| dc_error | <= 1 %FS | 0.094 %FS | ff_1v9_m40c | schematic, `modulator_dc`, `make corners` |
-| dc_error_mismatch, 5 samples | <= 1 %FS | 0.25 %FS | tt_1v8_27c | schematic, `modulator_dc`, `make corners` |
-| power | <= 3 mW | 1.60 mW | tt_1v8_27c | schematic, `modulator_dc`, `make corners` |
+| ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 63.9 dB | ss_1v7_105c | extracted int1, `ota_dc`, `make drawn` and `make corners` |
+| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 38.4 ns | ss_1v7_m40c | extracted int1, `int1_step`, `make drawn` and `make benches` |
+| int_phase_margin, p2 | >= 60 deg | 65.1 deg | ff_1v9_m40c | extracted OTA and CMFB, `int_loop`, `make benches` |
+| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.9 deg | ss_1v7_m40c | extracted OTA and CMFB, `cmfb_loop`, `make benches` |
+| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.28 us | ss_1v7_m40c, 1 us | extracted OTA as load, `bias_start`, `make benches` |
+| dc_error_typical | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted int1 and int2's OTA and CMFB, `modulator_dc`, `make corners` |
+| dc_error | <= 1 %FS | 0.063 %FS | tt_1v8_27c, ff_1v9_m40c | extracted, `modulator_dc`, `make corners` |
+| dc_error_mismatch, 5 samples | <= 1 %FS | 0.28 %FS | tt_1v8_27c | extracted, `modulator_dc`, `make corners` |
+| power | <= 3 mW | 1.60 mW | tt_1v8_27c | extracted, `modulator_dc`, `make corners` |
 | logic_bench | 0 failures | 0 of 10,721 cycles | | RTL, `logic_bench`, `make benches` |
 | logic_reset | 0 unknown | 0 | | RTL, `logic_reset`, `make benches` |
 | sndr_trimmed, sndr_untrimmed, model_agreement | | not built | | |
 | logic_routing, logic_setup, logic_hold | | not built | | |
 
-A DC error of 0.000% of full scale at tt_1v8_27c is not rounding. There d1
-repeats every 20 cycles at 0.3 FS, a whole number of times in the window,
-and with trim code 0 the second bitstream enters the output only through its
-first difference.
+Every DC error is a whole number of steps of 1/3200 of full scale
+(0.031 %FS), the resolution of the sinc2 average of the bitstreams over its
+window of 2 x 80 cycles, so 0.063 %FS is two steps.
 
 The project adds the rows below. They hold the second stage, the loops
 outside p2, the start from rest, the offsets and the switches to the plan's
@@ -79,54 +82,122 @@ budgets, and come from the same records.
 
 | Row | Limit | Worst figure | Where | Source and run |
 |---|---|---|---|---|
-| stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | schematic, `modulator_dc`, `make corners` |
-| stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | schematic, `modulator_dc`, `make corners` |
-| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.038 %FS | ff_1v9_m40c | schematic, `modulator_dc`, `make corners` |
-| hold_phase_margin, p1 | >= 45 deg | 50.3 deg | ff_1v9_m40c | schematic, `int_loop`, `make benches` |
-| gap_phase_margin, every switch open | >= 45 deg | 50.3 deg | ff_1v9_m40c | schematic, `int_loop`, `make benches` |
-| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 2.53 mV | ss_1v7_105c | schematic, `powerup`, `make benches` |
-| powerup_common_mode_ripple, worst cycle | <= 10 mV | 5.15 mV | ss_1v7_m40c | schematic, `powerup`, `make benches` |
-| powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | tt_1v8_27c | schematic, `powerup`, `make benches` |
+| stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | extracted, `modulator_dc`, `make corners` |
+| stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | extracted, `modulator_dc`, `make corners` |
+| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.041 %FS | ff_1v9_m40c | extracted, `modulator_dc`, `make corners` |
+| hold_phase_margin, p1 | >= 45 deg | 49.8 deg | ff_1v9_m40c | extracted OTA and CMFB, `int_loop`, `make benches` |
+| gap_phase_margin, every switch open | >= 45 deg | 49.8 deg | ff_1v9_m40c | extracted OTA and CMFB, `int_loop`, `make benches` |
+| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.62 mV | ss_1v7_105c | extracted, `powerup`, `make benches` |
+| powerup_common_mode_ripple, worst cycle | <= 5 mV | 4.23 mV | ss_1v7_m40c | extracted, `powerup`, `make benches` |
+| powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | ss_1v7_105c, ff_1v9_m40c | extracted, `powerup`, `make benches` |
 | comparator_decision at 1 mV | <= 3 ns | 1.23 ns | ss_1v7_m40c | schematic, `comp_decide`, `make benches` |
 | comparator_sign | 0 | 0 | every corner | schematic, `comp_decide`, `make benches` |
 | comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -9.4 to +12.4 mV | tt_1v8_27c | schematic, `comp_decide`, `make benches` |
-| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.94 mV | tt_1v8_27c | schematic, `int1_offset`, `make benches` |
-| int1_offset, without mismatch | within +-2 mV | -0.003 mV | ss_1v7_m40c | schematic, `int1_offset`, `make benches` |
+| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 1.03 mV | tt_1v8_27c | extracted int1, `int1_offset`, `make benches` |
+| int1_offset, without mismatch | within +-2 mV | -0.028 mV | ff_1v9_m40c | extracted int1, `int1_offset`, `make benches` |
 | switch_ron | <= 1 kohm | 718 ohm | ss_1v7_m40c | schematic, `sw_ron`, `make benches` |
 
 int2 runs on the same ota_fc cell as int1, so `ota_dc` holds its gain too and
 no separate row is kept, and its loops are held by `int_loop` and
-`cmfb_loop`.
+`cmfb_loop`. `int_loop` and `cmfb_loop` open the loops of an undrawn copy of
+each stage (`bench/fixtures/`), whose summing nodes and outputs carry the
+schematic's wire estimate. The extraction of int1 adds more, which lowers
+the crossover, so the margins read there err low.
 
 The output common mode of both integrators at cycle 40 of `modulator_dc`
-lies within -2.2 to +0.5 mV of vcm over the corners and within -3.4 to
-+2.8 mV over the five mismatch samples, against the 5 mV check of the bench.
+lies within -1.3 to +0.1 mV of vcm over the corners and within -3.5 to
++1.9 mV over the five mismatch samples, against the 5 mV check of the bench.
 
 ### 2.1 Crossings
 
 Each block's shortest bench was also run once at the crossings of the
 specification's ranges (`make crossings`, recorded in `runs/crossings.txt`,
-schematic), outside CI. The crossings are slow at both temperature ends
-with low resistance and capacitance (ss_1v7_m40c_rclo, ss_1v7_105c_rclo),
-fast and hot at the low supply (ff_1v7_105c), and fast with high resistance
-and capacitance at both temperature ends (ff_1v9_m40c_rchi,
-ff_1v9_105c_rchi). Every row of those benches was met at every crossing. The
-lowest gain over +-0.7 V was 61.1 dB, at ss_1v7_105c_rclo, where the bias
-runs 1.5 times its typical current (62.1 dB at ff_1v7_105c). The longest
-settling was 35.9 ns, the lowest hold and gap margins 50.2 degrees and the
-largest DC error 0.063% of full scale.
+extracted int1, OTA and CMFB as in the table above), outside CI. The
+crossings are slow at both temperature ends with low resistance and
+capacitance (ss_1v7_m40c_rclo, ss_1v7_105c_rclo), fast and hot at the low
+supply (ff_1v7_105c), and fast with high resistance and capacitance at both
+temperature ends (ff_1v9_m40c_rchi, ff_1v9_105c_rchi). Every row of those
+benches was met at every crossing. The lowest gain over +-0.7 V was
+61.0 dB, at ss_1v7_105c_rclo, where the bias runs 1.5 times its typical
+current (62.1 dB at ff_1v7_105c). The longest settling was 37.9 ns, at
+ff_1v9_m40c_rchi, where the high-resistance bias runs low. The lowest hold
+and gap margins were 50.0 degrees, the largest DC error 0.063% of full
+scale and the largest power 2.24 mW.
 
 ### 2.2 Sine input
 
 A -6 dBFS sine (0.4 V differential peak, 33.3 kHz) through the whole
 modulator for 300 cycles after 40 of warm-up (`make sine`, recorded in
-`runs/sine.txt`, schematic) gave a first-integrator peak of 0.578 V at
-ss_1v7_105c (0.573 V at tt_1v8_27c) and a second-integrator peak of
-0.396 V, with no decision against the sign of its integrator. With 30 mV of comparator offset and 10 mV of common-mode error
-the first OTA then needs +-0.62 V, inside the +-0.7 V over which `ota_dc`
-reads its gain.
+`runs/sine.txt`, schematic, run before the first integrator was drawn)
+gave a first-integrator peak of 0.578 V at ss_1v7_105c (0.573 V at
+tt_1v8_27c) and a second-integrator peak of 0.396 V, with no decision
+against the sign of its integrator. With 30 mV of comparator offset and
+10 mV of common-mode error the first OTA then needs +-0.62 V, inside the
++-0.7 V over which `ota_dc` reads its gain.
 
-## 3 Use
+## 3 Layout
+
+The first integrator is drawn in Magic from the kit's device generators, one
+Tcl script a cell under `layout/`, and `make layout` writes the GDS of each
+under `build/layout/`. `ota_fc` and `cmfb_sc` are cells of their own, placed
+as subcells of `int1`, so `int2` runs on their extractions too. A drawn
+cell's schematic holds devices only, and the ports of a drawn cell are
+loaded at the level above.
+
+![int1 layout](doc/int1_layout.png)
+
+The cells are described below.
+
+| Cell | Size | Drawn as |
+|---|---|---|
+| `ota_fc` | 131.01 x 85.5 um | four rows in guard rings, mirrored about the centre but for the bias and supply trunks: input pair as an ABBA common-centroid quad with dummies, flanked by the tail halves; folding sources interdigitated ABBAABBA with dummies; PMOS cascodes with the compensation capacitors at the ends; sinks interdigitated ABBA with dummies between the NMOS cascodes |
+| `cmfb_sc` | 22.75 x 28.8 um | switch rows mirrored about the centre, sense and refresh capacitors above them, a vss shield between p1b and the refresh plates |
+| `int1` | 173.0 x 228.3 um | capacitor array above the OTA, CMFB to the OTA's right, port strip along the bottom |
+
+The capacitor array holds the 12 active 0.5 pF units in a 4 x 3 grid inside
+a ring of 18 dummies, which are shorted and tied to vss. Every group's
+centroid lies at the centre of the array (rows from the top):
+
+```
+ SN  FP  FN  SP
+ FN  FP  FN  FP
+ SP  FP  FN  SN
+```
+
+S is a unit of Cs and F one of Cf, and P and N their side. The pattern maps
+onto itself when mirrored about its vertical axis with P and N exchanged, so
+the p nets leave on the left and the n nets on the right, and the wiring of
+sump is the mirror image of that of sumn, except that the two tracks that
+cross the whole array lie at different heights. Top plates are reached by
+metal4 stubs and metal5 tracks, bottom plates by metal3 stubs and metal2
+tracks, in the channels between the rows, and each net has one vertical bus
+beside the array.
+
+The wiring capacitance that the extraction adds is listed below (`make
+extract`, `build/extracted/int1.spice`). Magic also counts the metal3 to
+metal4 overlap inside every MIM capacitor, which the capacitor's own top
+plate shields in silicon: 22 fF across each 0.5 pF unit and 51 fF across
+each compensation capacitor. The figures carry it, so they err on the slow
+side by that much.
+
+| Net | Extracted | Of which |
+|---|---|---|
+| sump, sumn | 189.5, 188.1 fF | 92 fF to the outputs, 88 fF of it the overlap inside the four Cf units; 47 fF to vss; 25 fF to the OTA's folding node and tail |
+| outp, outn | 319.9, 312.7 fF | 118 and 113 fF to vss, 51 fF of it the overlap inside the compensation capacitor; 92 fF to the summing node; 29 fF to the folding node; 23 fF to vcp |
+| ctp, ctn | 75.1, 78.7 fF | 45 fF to the bottom plate, the overlap inside the two Cs units |
+| cmc | 93.3 fF | 55 fF to vss, 21 fF to the sink drains (sinkp, sinkn) |
+
+The CPU times of the layout steps are given below, from `/usr/bin/time` on
+single runs.
+
+| Step | CPU time |
+|---|---|
+| `make layout`, three scripts | 5.2 s |
+| DRC, KLayout deck and Magic's full rules, three cells | 26 s |
+| LVS, Magic and netgen, three cells | 8 s |
+| Extraction, capacitance only, three cells | 8 s |
+
+## 4 Use
 
 The make targets are listed below.
 
@@ -137,39 +208,57 @@ The make targets are listed below.
 | `make benches` | every other bench at every corner with the mismatch samples of its rows, recorded in `runs/benches.txt` with any misses |
 | `make crossings` | each block's shortest bench at the five crossings, recorded in `runs/crossings.txt` with any misses |
 | `make sine` | the whole modulator under a -6 dBFS sine at tt_1v8_27c and ss_1v7_105c, recorded in `runs/sine.txt` |
-| `make test` | pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `make layout` | draws ota_fc, cmfb_sc and int1 into `build/layout/` |
+| `make extract` | draws them, then extracts them into `build/extracted/` (`signoff extract`) |
+| `make drawn` | `ota_dc` and `int1_step` on the extracted first integrator at every corner, in `signoff/int1.toml`, recorded in `runs/drawn.txt` |
+| `make layout-plot` | the picture of int1 in `doc/int1_layout.png` |
+| `make test` | pytest, the layout, then `signoff run` whole on each configuration in `signoff/` |
 | `make logic-bench`, `make logic-reset` | the logic benches alone |
 
 The test command is `make test`, which `.ci/run` calls after installing the
-Python packages. `make corners`, `make benches` and `make crossings` run
-`JOBS` simulations at once (4 unless set), one thread each.
+Python packages. The simulation targets draw the layout first when a script
+under `layout/` is newer than its GDS. `make corners`, `make benches`,
+`make drawn` and `make crossings` run `JOBS` simulations at once (4 unless
+set), one thread each.
 
-## 4 Tools
+## 5 Tools
 
 The project needs ngspice, Icarus Verilog, GNU make, Python 3 with NumPy and
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
-installed on the machine. `signoff run signoff/hokan_mash.toml` runs every
-bench at every corner and holds each figure to the specification. Only a last
+pytest, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed
+on the machine. `signoff run signoff/hokan_mash.toml` runs every bench at
+every corner and holds each figure to the specification, and `signoff run
+signoff/int1.toml` signs the drawn first integrator: DRC, LVS, extraction and
+its two rows on the extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
-## 5 Run times
+## 6 Run times
 
 The CPU times below were taken with `/usr/bin/time` on single-thread ngspice
 runs of the decks as signoff writes them, or on a whole `signoff sim` of one
 bench at one corner.
 
-| Run | CPU time |
-|---|---|
-| `modulator_dc`, 10 cycles at ss_1v7_m40c, first cut | 9.5 s |
-| `modulator_dc`, 200 cycles at tt_1v8_27c, first cut | 179 s |
-| `powerup`, 139 cycles at tt_1v8_27c (whole `signoff sim`) | 82 s |
-| `ota_dc` at one corner (whole `signoff sim`) | 17 to 21 s |
-| `int1_offset` at tt_1v8_27c | 22 s |
-| `comp_decide`, one mismatch sample | 55 s |
-| `modulator_sine`, 340 cycles at one corner (whole `signoff sim`, `runs/sine.txt`) | 185 to 217 s |
+| Run | Netlist | CPU time |
+|---|---|---|
+| `modulator_dc`, 10 cycles at ss_1v7_m40c | schematic, first cut | 9.5 s |
+| `modulator_dc`, 200 cycles at tt_1v8_27c | schematic, first cut | 179 s |
+| `powerup`, 139 cycles at tt_1v8_27c (whole `signoff sim`) | schematic | 82 s |
+| `ota_dc` at one corner (whole `signoff sim`) | schematic | 17 to 21 s |
+| `int1_offset` at tt_1v8_27c, cycles 8 to 33 | schematic | 22 s |
+| `comp_decide`, one mismatch sample | schematic | 55 s |
+| `modulator_sine`, 340 cycles at one corner (whole `signoff sim`, `runs/sine.txt`) | schematic | 185 to 217 s |
+| `modulator_dc`, 200 cycles at tt_1v8_27c (whole `signoff sim`) | extracted int1, OTA and CMFB | 382 s |
+| `ota_dc` at ss_1v7_105c (whole `signoff sim`) | extracted int1 | 97 s |
+| `int1_step` at ss_1v7_m40c (whole `signoff sim`) | extracted int1 | 44 s |
+| `make benches`, JOBS=5 | extracted where drawn | 67 min (14 min elapsed) |
+| `make corners`, JOBS=4 | extracted where drawn | 63 min (20 min elapsed, beside `make benches`) |
 
-## 6 Departures from the plan
+The extraction holds every finger of the OTA, and every dummy, as a device
+of its own: 256 devices in int1 against 45 in its schematic. This is why
+the runs on it take about twice as long.
+
+## 7 Departures from the plan
 
 The architecture's ports and budgets are followed except as listed here.
 
@@ -178,10 +267,9 @@ The architecture's ports and budgets are followed except as listed here.
 | `cmfb_sc` ports | p1b, p2b inputs | made inside from p1, p2 | each transmission gate gets its complementary phase locally |
 | `comparator` clock | inverted p2d | p2d, inverted inside the cell | the strobe inverter sits beside the latch it drives |
 | Integrator feedback factor | 0.62 in p2, 0.9 in hold | about 0.5 and 0.69 | the 200 um2 input pair, sized for offset, adds about 0.9 pF to each summing node |
-| OTA load | about 1 pF a side | 1.15 pF compensation added | phase margin of the hold and gap loops and of the p2 loop at the fast corner |
-| Power-up common mode | within 5 mV of vcm by cycle 60 | window mean within 5 mV, worst cycle within 10 mV | a steady ripple of up to 5.1 mV with the swing at ss_1v7_m40c |
+| OTA load | about 1 pF a side | 1.06 pF compensation added | phase margin of the hold and gap loops and of the p2 loop at the fast corner, with about 0.1 pF of extracted wiring on each output |
 
-## 7 Status
+## 8 Status
 
 What is not built or not met yet is listed, with its best figure, in
 `signoff/pending`, which CI prints.
