@@ -166,9 +166,10 @@ centroid lies at the centre of the array (rows from the top):
 
 S is a unit of Cs and F one of Cf, and P and N their side. The pattern maps
 onto itself when mirrored about its vertical axis with P and N exchanged, so
-the p nets leave on the left and the n nets on the right, and the wiring of
-sump is the mirror image of that of sumn, except that the two tracks that
-cross the whole array lie at different heights. Top plates are reached by
+the p nets leave on the left and the n nets on the right. The wiring of
+sump is the mirror image of that of sumn, except in the middle and top rows,
+where a unit's track must cross the whole array and the p and n tracks of
+the row lie at different heights. Top plates are reached by
 metal4 stubs and metal5 tracks, bottom plates by metal3 stubs and metal2
 tracks, in the channels between the rows, and each net has one vertical bus
 beside the array.
