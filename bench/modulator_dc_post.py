@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
 from hokanmash.measure import (bits, cycle_time, dc_error_pct_fs,  # noqa: E402
-                               integrator_common_modes, read_capture, sample,
+                               read_capture, report_common_modes, sample,
                                sign_misses, sinc2_average, stage2_step_error)
 from hokanmash.rtl_run import run_cancel_rtl  # noqa: E402
 
@@ -45,9 +45,7 @@ def main():
     d2 = bits(capture, "d2", t_bit, vdd)
 
     # Common mode at the start of the window
-    cm1, cm2 = (cm[0] for cm in integrator_common_modes(capture, [FIRST - 1], vcm))
-    print(f"cm1_mv = {cm1 * 1e3:.3f}")
-    print(f"cm2_mv = {cm2 * 1e3:.3f}")
+    settled = report_common_modes(capture, FIRST - 1, vcm, CM_LIMIT)
 
     # Cancellation in the product logic
     y = run_cancel_rtl(list(d1), list(d2), TRIM_CODE, run_dir)
@@ -62,11 +60,7 @@ def main():
     step_error = stage2_step_error(v1_held[window], v2[window], d1[window], d2[window])
     print(f"stage2_err_pct_fs = {step_error:.4f}")
 
-    if abs(cm1) > CM_LIMIT or abs(cm2) > CM_LIMIT:
-        print(f"output common mode at cycle {FIRST - 1} is more than "
-              f"{CM_LIMIT * 1e3:.0f} mV from vcm", file=sys.stderr)
-        return 1
-    return 0
+    return 0 if settled else 1
 
 
 if __name__ == "__main__":

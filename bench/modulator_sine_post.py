@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
 from hokanmash.measure import (CLOCK_PERIOD, bits, cycle_time,  # noqa: E402
-                               integrator_common_modes, largest_magnitude,
-                               read_capture, sample, sign_misses)
+                               largest_magnitude, read_capture,
+                               report_common_modes, sample, sign_misses)
 
 WARM = 40
 CM_LIMIT = 5e-3
@@ -52,15 +52,7 @@ def main():
     print(f"d2_sign_misses = {sign_misses(v2, d2, OFFSET_MARGIN)}")
 
     # Common mode at the start of the record
-    cm1, cm2 = (cm[0] for cm in integrator_common_modes(capture, [WARM], vcm))
-    print(f"cm1_mv = {cm1 * 1e3:.3f}")
-    print(f"cm2_mv = {cm2 * 1e3:.3f}")
-
-    if abs(cm1) > CM_LIMIT or abs(cm2) > CM_LIMIT:
-        print(f"output common mode at cycle {WARM} is more than "
-              f"{CM_LIMIT * 1e3:.0f} mV from vcm", file=sys.stderr)
-        return 1
-    return 0
+    return 0 if report_common_modes(capture, WARM, vcm, CM_LIMIT) else 1
 
 
 if __name__ == "__main__":

@@ -229,12 +229,14 @@ was drawn and extracted.
    -2.4 mV at tt_1v8_27c (``make benches``).
 
 6.5 Offset bench read during the common-mode start
-   On the extraction ``int1_offset`` printed no offset at ss_1v7_m40c,
-   because the two halves of its window drifted differently. cmc starts at
-   its typical level, and at that corner the output common mode starts
-   160 mV high and needs about 24 cycles to settle, which overlapped the
-   window of cycles 8 to 33. The schematic showed the same start and passed
-   only by a narrow margin. The window now spans cycles 28 to 53.
+   On the extraction ``int1_offset`` printed no offset at ss_1v7_m40c
+   (``signoff sim``), because the two halves of its window drifted
+   differently. cmc starts at its typical level, and at that corner the
+   output common mode starts 160 mV high and needs about 24 cycles to
+   settle, as the same deck read at every cycle showed on the extraction
+   and on the schematic. That start overlapped the window of cycles 8 to
+   33, and the schematic had passed only by a narrow margin. The window now
+   spans cycles 28 to 53.
 
 6.6 Step settling at 39.7 ns on the extraction
    With 1.15 pF of compensation, ``int1_step`` on the extracted first

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs,
                                integrator_common_modes,
-                               largest_magnitude, read_capture, sample, sign_misses,
+                               largest_magnitude, report_common_modes, read_capture, sample, sign_misses,
                                sinc2_average, stage2_step_error)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -118,6 +118,28 @@ def test_integrator_common_modes_need_both_outputs():
     pair = read_capture(CASES / "capture_pair.txt")
     with pytest.raises(ValueError):
         integrator_common_modes(pair, [1], 0.9)
+
+
+def test_report_common_modes_prints_both_in_mv(capsys):
+    capture = read_capture(CASES / "capture_integrators.txt")
+    assert report_common_modes(capture, 1, 0.9, 0.025)
+    out = capsys.readouterr()
+    assert out.out.split("\n")[:2] == ["cm1_mv = 10.000", "cm2_mv = -20.000"]
+    assert out.err == ""
+
+
+@pytest.mark.parametrize("cycle, limit", [(1, 0.015), (2, 0.02)])
+def test_report_common_modes_refuses_either_stage(capsys, cycle, limit):
+    # cycle 1 fails on v2 (-20 mV) and cycle 2 on v1 (-50 mV)
+    capture = read_capture(CASES / "capture_integrators.txt")
+    assert not report_common_modes(capture, cycle, 0.9, limit)
+    assert f"cycle {cycle} is more than" in capsys.readouterr().err
+
+
+def test_report_common_modes_need_both_outputs():
+    pair = read_capture(CASES / "capture_pair.txt")
+    with pytest.raises(ValueError):
+        report_common_modes(pair, 1, 0.9, 0.005)
 
 
 def test_largest_magnitude_keeps_its_sign():

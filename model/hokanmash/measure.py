@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -98,6 +99,22 @@ def integrator_common_modes(capture, cycles, vcm):
     times = cycle_time(cycles, P2_END_NS)
     return (common_mode(capture, "v1p", "v1n", times, vcm),
             common_mode(capture, "v2p", "v2n", times, vcm))
+
+
+def report_common_modes(capture, cycle, vcm, limit):
+    """Prints the common mode of v1 and v2 at one cycle, in mV.
+
+    Returns False, with the reason on stderr, when either lies more than
+    limit from vcm.
+    """
+    cm1, cm2 = (cm[0] for cm in integrator_common_modes(capture, [cycle], vcm))
+    print(f"cm1_mv = {cm1 * 1e3:.3f}")
+    print(f"cm2_mv = {cm2 * 1e3:.3f}")
+    if abs(cm1) > limit or abs(cm2) > limit:
+        print(f"output common mode at cycle {cycle} is more than "
+              f"{limit * 1e3:.0f} mV from vcm", file=sys.stderr)
+        return False
+    return True
 
 
 # ----------------------------------------------------------------------------
