@@ -21,8 +21,8 @@ DRAWN      := ota_fc cmfb_sc int1
 LOGIC_DIR  := $(or $(SIGNOFF_DIR),build/logic)
 RTL        := rtl/mash_cancel.sv
 
-.PHONY: typ corners benches drawn crossings sine layout extract layout-plot test \
-        logic-bench logic-reset pytest
+.PHONY: typ corners benches drawn crossings sine trim layout extract layout-plot test \
+        logic-bench logic-reset logic-flow datasheet pytest
 
 # ----------------------------------------------------------------------------
 # Whole modulator on transistors
@@ -65,21 +65,45 @@ crossings:
 	  --samples 0 -j $(JOBS) > runs/crossings.txt 2>&1; \
 	  status=$$?; cat runs/crossings.txt; exit $$status
 
-# The whole modulator under a -6 dBFS sine, one corner after the other, each
-# timed, recorded with any misses before the exit status is passed on.
+# The whole modulator under a -6 dBFS sine, 4096 cycles, on the drawn first
+# integrator. The two corners run side by side on one thread each, each
+# timed, and the record keeps any misses before the exit status is passed on.
 SINE_CORNERS := tt_1v8_27c ss_1v7_105c
 
 sine:
-	mkdir -p runs
-	( echo "# modulator_sine, whole modulator under a -6 dBFS sine, schematic, $$(date -u +%F)"; \
+	mkdir -p runs build/sine
+	status=0; \
+	for corner in $(SINE_CORNERS); do \
+	  ( /usr/bin/time -f "$$corner cpu_s = %U" $(SIGNOFF) sim runs/sine.toml modulator_sine \
+	      --corner $$corner -j 1 --out build/signoff/sine_$$corner \
+	      > build/sine/$$corner.txt 2>&1; echo $$? > build/sine/$$corner.status ) & \
+	done; \
+	wait; \
+	( echo "# modulator_sine, whole modulator under a -6 dBFS sine, extracted int1, $$(date -u +%F)"; \
 	  echo "# $(SIGNOFF) sim runs/sine.toml modulator_sine --corner CORNER, one thread, CPU time from /usr/bin/time"; \
-	  status=0; \
-	  for corner in $(SINE_CORNERS); do \
-	    /usr/bin/time -f "$$corner cpu_s = %U" $(SIGNOFF) sim runs/sine.toml modulator_sine \
-	      --corner $$corner -j 1 --out build/signoff/sine_$$corner || status=1; \
-	  done; \
-	  exit $$status ) > runs/sine.txt 2>&1; \
-	status=$$?; cat runs/sine.txt; exit $$status
+	  for corner in $(SINE_CORNERS); do cat build/sine/$$corner.txt; done ) > runs/sine.txt; \
+	for corner in $(SINE_CORNERS); do test "$$(cat build/sine/$$corner.status)" = 0 || status=1; done; \
+	cat runs/sine.txt; exit $$status
+
+# The trim search on the model at one corner of the locked file: block fits
+# on transistors, a 262,144-cycle model record and the least-noise code.
+LOCKED_CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/hokan_mash.limits.toml", "rb"))["corner"]))')
+TRIM_DIR       := build/trim
+
+trim: $(LAYOUT_DIR)/int1.gds
+	@test -n "$(CORNER)" || { echo "trim: give a corner, CORNER=NAME, one of: $(LOCKED_CORNERS)" >&2; exit 2; }
+	@case " $(LOCKED_CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "trim: unknown corner '$(CORNER)', the corners are: $(LOCKED_CORNERS)" >&2; exit 2 ;; esac
+	rm -rf $(TRIM_DIR)/$(CORNER)
+	mkdir -p $(TRIM_DIR)
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner $(CORNER) --samples 0 -j 1 \
+	  --out $(TRIM_DIR)/$(CORNER) > $(TRIM_DIR)/$(CORNER).log 2>&1 || \
+	  { cat $(TRIM_DIR)/$(CORNER).log; exit 1; }
+	@awk -F' = ' '/^code = /{code = $$2} /^sndr_trim_db = /{trimmed = $$2} \
+	  /^sndr_untrim_db = /{untrimmed = $$2} \
+	  END {if (code == "" || trimmed == "" || untrimmed == "") {print "trim: no figures in " FILENAME > "/dev/stderr"; exit 1} \
+	  printf "%s: trim code %s, model SNDR %s dB with it and %s dB at code 0\n", corner, code, trimmed, untrimmed}' \
+	  corner=$(CORNER) $(TRIM_DIR)/$(CORNER)/spec/model_sndr/$(CORNER)/command.log
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -127,6 +151,21 @@ logic-reset:
 	rm -f $(LOGIC_DIR)/mash_cancel_reset_tb.vvp
 	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/mash_cancel_reset_tb.vvp $(RTL) rtl/tb/mash_cancel_reset_tb.sv
 	$(VVP) -n $(LOGIC_DIR)/mash_cancel_reset_tb.vvp
+
+# The stock flow of the cancellation logic, with its slack at the slow and
+# fast corners
+logic-flow:
+	bash flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# From the last whole signoff run of each configuration and the record of
+# make sine. SIGNOFF_RUNS points it at the runs of another tree.
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet:
+	PYTHONPATH=model $(PYTHON) -m hokanmash.datasheet --signoff $(SIGNOFF_RUNS) --out doc
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
-from hokanmash.measure import (bits, cycle_time, dc_error_pct_fs,  # noqa: E402
-                               read_capture, report_common_modes, sample,
-                               sign_misses, sinc2_average, stage2_step_error)
+from hokanmash.measure import (P1_END_NS, bits, cycle_time,  # noqa: E402
+                               dc_error_pct_fs, read_capture, report_common_modes,
+                               sample, sign_misses, sinc2_average, stage2_step_error)
 from hokanmash.rtl_run import run_cancel_rtl  # noqa: E402
 
 CYCLES = 200
@@ -35,8 +35,8 @@ def main():
     v1 = sample(capture, "v1p", t_end) - sample(capture, "v1n", t_end)
     v2 = sample(capture, "v2p", t_end) - sample(capture, "v2n", t_end)
 
-    # First output as the second stage samples it, at the end of the next p1
-    t_hold = cycle_time(cycles + 1, 47.0)
+    # First output as the second stage samples it, before the next p1 opens
+    t_hold = cycle_time(cycles + 1, P1_END_NS)
     v1_held = sample(capture, "v1p", t_hold) - sample(capture, "v1n", t_hold)
 
     # Decisions of each cycle's strobe, read before the next p2 registers them

@@ -12,14 +12,16 @@ modulator_sine whole modulator, -6 dBFS differential sine
 * Record
 * ----------------------------------------------------------------------------
 * The tone runs exactly bins periods over the record of cycles that follows
-* the warm-up, so a long record can go straight into an FFT. The post step
+* the warm-up, so a long record can go straight into an FFT. Three periods
+* in 4096 cycles put the tone at 7.3 kHz, with its second and third
+* harmonics in the band and 22 bins of the band left for noise. The post step
 * takes 40 warm-up cycles and reads the record length from the end of the
 * capture, 50 ns into the cycle after the last. The expressions that hold
 * cycles have no spaces, because signoff looks for a swept parameter by the
 * first word after an equals sign.
 .param warm   = 40
-.param cycles = 300
-.param bins   = 1
+.param cycles = 4096
+.param bins   = 3
 .param period = 100n
 .param fin    = {bins/(cycles*period)}
 .param apeak  = {(vrefp - vrefn) / 4}

@@ -32,7 +32,9 @@ by any fix.
      - d comes from an ideal first-order loop run in the model on a seeded
        multi-level input with held segments. The fit bench fails if v1
        leaves +-0.5 V.
-     - Not built yet: ``model_replay`` and the fit are on the pending list.
+     - The fit run (``bench/int_fit.spice``) stops if v1 or v2 leaves
+       +-0.5 V in its window. Known-answer tests of the fit in
+       ``tests/test_model.py``. Row model_agreement on ``model_replay``.
    * - R2
      - At t = 0 the latches are metastable and the switched-capacitor CMFB
        has no DC path, so the outputs start near a rail and the first 20 to
@@ -42,7 +44,8 @@ by any fix.
        summing nodes with ``.ic``. ``modulator_dc`` fails if either output
        common mode is more than 5 mV from vcm at cycle 40. Cr >= Cc/4.
      - ``modulator_dc`` (its post step exits non-zero on the common-mode
-       check).
+       check). ``model_replay`` prints both common modes at cycle 40 under
+       the project row replay_common_mode (at most 5 mV).
    * - R3
      - A plain folded cascode reaches about 57 dB at ss_1v7_105c by hand
        estimate.
@@ -63,7 +66,9 @@ by any fix.
        often.
      - Serious
      - The trim capture is 262,144 cycles and shorter captures are refused.
-     - Not built yet: the trim procedure is on the pending list.
+     - ``tests/test_model.py``: a model capture of known leakage returns its
+       code, ties break to the lower code with the codes in either order, and
+       a truncated or mismatched capture is refused.
    * - R6
      - Constant-gm bias raises the stacked overdrive at the slow hot corner,
        which eats the output window.
@@ -76,7 +81,7 @@ by any fix.
      - The leak was written with Cp in the numerator.
      - Minor
      - 1 - p1 = Cs1/(Cf1 A0).
-     - Not built yet: the model.
+     - The model fits p1 on transistors (``model_sndr`` prints leak1_ppm).
    * - m2
      - Strobing on p2 falling while p2d still held the DAC could join vrefp
        and vrefn through a switched plate.
@@ -132,9 +137,9 @@ second-stage replay error read 28.6% of full scale.
        agrees with the sign of its integrator output beyond 30 mV, and replays
        each step of the second integrator from the measured v1, v2, d1 and
        d2.
-     - Project rows ``stage2_function``, ``decision_sign`` on
-       ``modulator_dc``. The replay of v2 in ``model_replay`` is not built
-       yet and is on the pending list.
+     - Project rows stage1_decisions, stage2_decisions and stage2_function on
+       ``modulator_dc``, and stage2_model_agreement, the open-loop replay of
+       v2 over 200 cycles in ``model_replay``.
    * - S2
      - The OTA gain was measured only at balance, while the first integrator
        swings 0.6 V at -6 dBFS.

@@ -247,3 +247,55 @@ was drawn and extracted.
    The compensation was cut to 1.06 pF (24 x 22 um), which gives 38.4 ns
    there (``signoff run signoff/int1.toml``) and moves the hold and gap
    margins at ff_1v9_m40c from 51.1 to 49.8 degrees.
+
+7 Model, trim and logic flow
+============================
+
+7.1 Fit run a full DAC step off its loop
+   The first fit run stopped with v1 at 1.22 V (``signoff sim`` of the fit
+   at tt_1v8_27c). The ideal loop starts from the history d = 0, but the
+   PWL sources of the decisions started on the first decision, so the
+   first DAC step had the wrong sign and v1 ran 0.8 V below the loop's
+   trajectory for the rest of the record. The sources now hold the history
+   through the first cycle.
+
+7.2 Noise probe read zero
+   A behavioural source that formed the kept charge from four node voltages
+   gave an integrated noise of exactly 0, because ngspice gives no noise
+   through a B source. The probes are chains of linear E sources, which
+   give kT/C on a test RC.
+
+7.3 Operating point at the rail in p2
+   1 Tohm across each Cf set the static operating point of the noise deck in
+   p1, but in p2 the outputs sat at 1.7 V, because the leakage of the
+   switches on the summing nodes through 1 Tohm is larger than the output
+   range. 10 Gohm with noisy=0 is used instead. It has no noise, and its
+   corner at 8 Hz lies below the lowest frequency integrated (100 Hz).
+
+7.4 SNDR low by 0.4 dB on a known record
+   A tone with flat noise of known power read 0.43 dB below its SNDR. The
+   noise was scaled up over the excluded bins and the power in the
+   harmonics' lobes was added as distortion as well, so the noise in those
+   lobes counted twice. Distortion is now the lobes' power less the noise
+   that they hold at the mean level.
+
+7.5 Second stage out of range under a gain slip
+   With the second stage driven open loop by an ideal loop's decisions, a
+   slip in its gain ratio (Cs2 against Cd) integrates the mean of v1. In
+   the model, replaying the fit stimulus with Cs2 at one unit a side, v2
+   left +-0.5 V in the fourth cycle and reached 1.7 V, so the fit run would
+   stop rather than report the slip. The second integrator now closes its own loop
+   through its comparator in the fit run, and the fit reads d2 from the
+   comparator.
+
+7.6 Synthesised netlist rejected by OpenROAD
+   The flow stopped at synthesis with STA-0171 at the declaration of y,
+   because Yosys's own Verilog reader keeps ``signed`` on that port in the
+   netlist. The flow reads the RTL with the slang front end, whose netlist
+   leaves it out. The RTL is unchanged.
+
+7.7 Stale flow results
+   A failed flow run into a folder that held an earlier run could have
+   reported the old ``6_final.odb``. ``flow/run.sh`` removes the results,
+   logs and reports before each run, and a run with a missing Verilog file
+   printed no figure and failed.

@@ -11,6 +11,7 @@ import numpy as np
 FULL_SCALE_COUNTS = 4096
 CLOCK_PERIOD      = 100e-9
 P2_END_NS         = 97.0
+P1_END_NS         = 45.5
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,158 @@
+int_noise charge noise each integrator keeps from its p1 and p2 phases
+
+* ============================================================================
+* int_noise.spice  sampled noise of both integrators, static phases
+* ============================================================================
+
+* The command bench puts the corner header, the cells and the parents ahead
+* of this text. ngspice has no periodic noise analysis, so each phase is
+* held static and the noise of the charge that the phase leaves behind is
+* integrated over frequency. That is an estimate of the sampled noise.
+
+.param phase = 2
+
+* ----------------------------------------------------------------------------
+* Supplies, references and bias
+* ----------------------------------------------------------------------------
+VDD     vdds  0     {vdd}
+RDD     vdds  vdd   1
+VCMS    vcms  0     {vcm}
+RCM     vcms  vcm   20
+VRPS    vrps  0     {vrefp}
+RRP     vrps  vrefp 20
+VRNS    vrns  0     {vrefn}
+RRN     vrns  vrefn 20
+XBIAS1  vbn1  vbp1  vcn1  vcp1  vdd   0     bias
+XBIAS2  vbn2  vbp2  vcn2  vcp2  vdd   0     bias
+CWBN1   vbn1  0     50f
+CWBN2   vbn2  0     50f
+
+* ----------------------------------------------------------------------------
+* Phases held static, decisions fixed
+* ----------------------------------------------------------------------------
+VP1     p1s   0     {phase == 1 ? vdd : 0}
+RP1     p1s   p1    50
+VP1D    p1ds  0     {phase == 1 ? vdd : 0}
+RP1D    p1ds  p1d   50
+VP2     p2s   0     {phase == 2 ? vdd : 0}
+RP2     p2s   p2    50
+VP2D    p2ds  0     {phase == 2 ? vdd : 0}
+RP2D    p2ds  p2d   50
+VDHI    dhi   0     {vdd}
+RD1     dhi   d1    1k
+RD2     0     d2    1k
+
+* ----------------------------------------------------------------------------
+* Stage 1: input at vcm through its source resistance
+* ----------------------------------------------------------------------------
+VIN1    vin1  0     {vcm} AC 1
+RINP    vin1  vinp  100
+RINN    vcm   vinn  100
+XSW1    vinp  vinn  vcm   vrefp vrefn d1    p1    p1d   p2    p2d
++       cb1p  cb1n  ct1p  ct1n  s1p   s1n   vdd   0     sw1
+XINT1   cb1p  cb1n  ct1p  ct1n  s1p   s1n   v1p   v1n   vbn1  vbp1  vcn1  vcp1
++       p1    p2    vcm   vdd   0     int1
+XCMP1   v1p   v1n   p2d   q1d   q1b   vdd   0     comparator
+CWB1P   cb1p  0     50f
+CWB1N   cb1n  0     50f
+CWT1P   ct1p  0     50f
+CWT1N   ct1n  0     50f
+CWS1P   s1p   0     50f
+CWS1N   s1n   0     50f
+CWV1P   v1p   0     50f
+CWV1N   v1n   0     50f
+
+* ----------------------------------------------------------------------------
+* Stage 2, sampling the first output
+* ----------------------------------------------------------------------------
+XSW2    v1p   v1n   vcm   vrefp vrefn d1    d2    p1    p1d   p2    p2d
++       bs2p  bs2n  bd1p  bd1n  bd2p  bd2n  ct2p  ct2n  s2p   s2n   vdd   0
++       sw2
+XINT2   bs2p  bs2n  bd1p  bd1n  bd2p  bd2n  ct2p  ct2n  s2p   s2n   v2p   v2n
++       vbn2  vbp2  vcn2  vcp2  p1    p2    vcm   vdd   0     int2
+XCMP2   v2p   v2n   p2d   q2d   q2b   vdd   0     comparator
+CWBS2P  bs2p  0     50f
+CWBS2N  bs2n  0     50f
+CWBD1P  bd1p  0     50f
+CWBD1N  bd1n  0     50f
+CWBD2P  bd2p  0     50f
+CWBD2N  bd2n  0     50f
+CWT2P   ct2p  0     50f
+CWT2N   ct2n  0     50f
+CWS2P   s2p   0     50f
+CWS2N   s2n   0     50f
+CWV2P   v2p   0     50f
+CWV2N   v2n   0     50f
+
+* ----------------------------------------------------------------------------
+* DC paths that the clocked circuit has no need of
+* ----------------------------------------------------------------------------
+* The summing nodes and cmc have no DC path with the phases held. 10 Gohm
+* across each Cf sets the operating point; 1 Tohm let switch leakage push
+* the outputs to the rail. cmc is set through 1 Gohm to the level that puts
+* the output common mode at vcm. None of these resistors makes noise
+* (noisy=0), because the clocked circuit has none of them.
+RF1P    s1p   v1p   10G   noisy=0
+RF1N    s1n   v1n   10G   noisy=0
+RF2P    s2p   v2p   10G   noisy=0
+RF2N    s2n   v2n   10G   noisy=0
+VSET1   set1  0     0.6
+RC1     xint1.cmc set1 1G noisy=0
+VSET2   set2  0     0.6
+RC2     xint2.cmc set2 1G noisy=0
+
+* ----------------------------------------------------------------------------
+* Probes of the kept charge, in volts of the integrator's output
+* ----------------------------------------------------------------------------
+* p2 leaves charge on Cf (summing node less output). p1 leaves charge on the
+* sampling and DAC capacitors, which the next p2 moves onto Cf with the
+* gains Cs/Cf and Cd/Cf. The probes are chained linear sources that drive
+* nothing, because ngspice gives a behavioural source no noise.
+EQ12A   q12a  0     s1p   v1p   1
+EQ12    q12   q12a  s1n   v1n   -1
+EQ11A   q11a  0     ct1p  cb1p  0.5
+EQ11    q11   q11a  ct1n  cb1n  -0.5
+EQ22A   q22a  0     s2p   v2p   1
+EQ22    q22   q22a  s2n   v2n   -1
+EQ21A   q21a  0     ct2p  bs2p  0.5
+EQ21B   q21b  q21a  ct2n  bs2n  -0.5
+EQ21C   q21c  q21b  ct2p  bd1p  0.25
+EQ21D   q21d  q21c  ct2n  bd1n  -0.25
+EQ21E   q21e  q21d  ct2p  bd2p  0.25
+EQ21    q21   q21e  ct2n  bd2n  -0.25
+
+.options sparse
+
+.control
+* onoise_total is the rms voltage over the analysis' span
+foreach phase 1 2
+  alterparam phase = $phase
+  reset
+
+  * Output common mode at vcm, by the cmc level
+  op
+  let set1_lo = v(vbn1) - 0.015
+  let set1_hi = v(vbn1) + 0.015
+  dc VSET1 $&set1_lo $&set1_hi 0.0015
+  let cm1 = (v(v1p) + v(v1n)) / 2 - v(vcm)
+  meas dc set1_v when cm1=0
+  alter VSET1 dc = $&set1_v
+  let set2_lo = v(vbn2)[0] - 0.015
+  let set2_hi = v(vbn2)[0] + 0.015
+  dc VSET2 $&set2_lo $&set2_hi 0.0015
+  let cm2 = (v(v2p) + v(v2n)) / 2 - v(vcm)
+  meas dc set2_v when cm2=0
+  alter VSET2 dc = $&set2_v
+
+  * Whole spectrum, then the band alone
+  foreach stage 1 2
+    noise v(q$stage$phase) VIN1 dec 20 100 10G
+    let total = onoise_total
+    echo "noise_p$phase stage$stage total = $&total"
+    noise v(q$stage$phase) VIN1 dec 40 100 78.125k
+    let band = onoise_total
+    echo "noise_p$phase stage$stage band = $&band"
+  end
+end
+.endc
+.end
