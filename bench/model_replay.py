@@ -12,9 +12,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hokanmash import blocks, spice  # noqa: E402
 from hokanmash.fit import replay_stage1, replay_stage2, rms_error_pct_fs  # noqa: E402
-from hokanmash.measure import (CLOCK_PERIOD, P1_END_NS, P2_END_NS, bits,  # noqa: E402
-                               cycle_time, integrator_common_modes, read_capture,
-                               sample)
+from hokanmash.measure import (CLOCK_PERIOD, P1_END_NS, bits, cycle_time,  # noqa: E402
+                               integrator_common_modes, read_capture, sample)
 
 WARM    = 40
 CYCLES  = 240
@@ -35,13 +34,8 @@ def main():
     capture = read_capture(deck.parent / "capture.txt")
     cycles = np.arange(1, CYCLES + 1)
 
-    t_end = cycle_time(cycles, P2_END_NS)
-    v1 = sample(capture, "v1p", t_end) - sample(capture, "v1n", t_end)
-    v2 = sample(capture, "v2p", t_end) - sample(capture, "v2n", t_end)
-    # First output as the second stage samples it, before p1 opens. The
-    # first output steps by about 0.2 mV when p1 falls, after the sample.
-    t_hold = cycle_time(cycles + 1, P1_END_NS)
-    v1_held = sample(capture, "v1p", t_hold) - sample(capture, "v1n", t_hold)
+    # Both outputs held, before the next p1 opens, as the fit reads them
+    v1, v2 = blocks.sampled_outputs(capture, CYCLES)
     t_bit = cycle_time(cycles + 1, 49.0)
     s1 = 2.0 * bits(capture, "d1", t_bit, corner.vdd) - 1
     s2 = 2.0 * bits(capture, "d2", t_bit, corner.vdd) - 1
@@ -65,7 +59,7 @@ def main():
     window = slice(WARM - 1, CYCLES)
     model1 = replay_stage1(fits["stage1"].stage, v1[WARM - 1], x[window], s1[window],
                            corner.vref)
-    model2 = replay_stage2(fits["stage2"].stage, v2[WARM - 1], v1_held[window],
+    model2 = replay_stage2(fits["stage2"].stage, v2[WARM - 1], v1[window],
                            s1[window], s2[window], corner.vref)
     print(f"v1_peak_v = {np.max(np.abs(v1[window])):.4f}")
     print(f"err_pct_fs = {rms_error_pct_fs(model1[1:], v1[WARM:CYCLES], corner.vref):.4f}")

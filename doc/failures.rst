@@ -299,3 +299,56 @@ was drawn and extracted.
    reported the old ``6_final.odb``. ``flow/run.sh`` removes the results,
    logs and reports before each run, and a run with a missing Verilog file
    printed no figure and failed.
+
+7.8 Leak read two to seven times too high
+   The fit first read the outputs 1 ns after p2 opened, when they still
+   carried about 0.07% of the cycle's step. The fit took that settling
+   error for leak: at ss_1v7_m40c it read 784 ppm with a residual of
+   136 uV, where the same record read at the held value, before the next
+   p1 opens, gives 118 ppm and 20 uV (refit of the recorded ``signoff
+   sim`` capture). The fit and the replay now read both outputs held, which
+   is also what the second stage samples, and the fit stops when a
+   parameter's standard error exceeds its budget.
+
+7.9 Second-stage replay off by a constant step
+   ``model_replay`` at tt_1v8_27c first printed a v2 error of 1.53% of full
+   scale, growing steadily over the 200 cycles. The second stage's input had
+   been read 1 ns after p1 opened, when the first output had stepped by
+   about 0.2 mV, so the replay saw an offset of 170 uV that the fit run,
+   driven from a source, did not have. Read before p1 opens, the same record
+   gives 0.39% (refit of the recorded capture).
+
+7.10 First-stage replay with the source's input
+   At ss_1v7_m40c the replay of v1 first printed 0.92% of full scale,
+   against the 1% row. The model was fed the source's sine, while the
+   sampling capacitors' bottom plates follow it through the source and
+   switch resistance. The replay now takes the input from the bottom plates
+   before p1 opens, and the same corner printed 0.56% (``signoff sim``).
+
+7.11 Long sine run stopped at its time-out
+   The first 4,096-cycle ``make sine`` stopped at both corners after the
+   bench's 30 minutes, recorded as such in ``runs/sine.txt``. The run takes
+   about two hours on the extraction, and the bench now allows four.
+
+7.12 Trim of a capture without a tone
+   A capture with d1 and d2 stuck gave a code of 0 and exit status 0,
+   because every code's in-band noise was 0 and the tie went to code 0.
+   The trim now refuses a capture whose tone stands less than 20 dB above
+   its in-band noise.
+
+7.13 In-band flicker noise dropped
+   The noise estimate first kept only the part of the continuous-time noise
+   in the band that exceeded the share of white noise that sampling folds
+   into it. Both are present in the sampled noise, so the in-band part is
+   now added whole, which errs high by its white share.
+
+7.14 Replay of v1 over 1% at ff_1v9_m40c
+   With one gain for the input and the DAC, ``model_replay`` printed
+   1.18% of full scale at ff_1v9_m40c (``signoff sim``), against the 1%
+   row, and the one-step residual of the transistors' own sine record was
+   138 uV, correlated with the input. Fitted with a gain of its own, the
+   DAC's came out 0.11% above the input's on both the fit run and the sine
+   record, because the DAC switches inject charge by the decision, and the
+   residual fell to 13 uV. The first stage now has a DAC gain as the second
+   already had, and a refit of the same recorded captures gave 0.30% at
+   ff_1v9_m40c and 0.13% at ss_1v7_m40c.

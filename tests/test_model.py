@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from hokanmash.blocks import parse_figures, state_noise, NOISE_NAMES
+from hokanmash.blocks import (FIT_CYCLES, FIT_WARM, NOISE_NAMES, check_fit, fit_stimulus,
+                              held_times, parse_figures, state_noise, stimulus_text)
 from hokanmash.cancel import cancel
 from hokanmash.fit import (fit_stage1, fit_stage2, replay_stage1, replay_stage2,
                            rms_error_pct_fs, OFFSET_BUDGET, GAIN_BUDGET, POLE_BUDGET)
@@ -120,12 +121,14 @@ def test_fit_recovers_stage1_within_budget():
     x = held_levels(160, 1)
     ideal = run(x)
     s1 = 2.0 * ideal["d1"] - 1
-    truth = Stage1(gain=0.4962, pole=1 - 4.5e-4, offset=-1.3e-3)
+    truth = Stage1(gain=0.4962, pole=1 - 4.5e-4, offset=-1.3e-3, gain_dac=0.5011)
     v1 = replay_stage1(truth, 0.05, x, s1)
     v1 = v1 + 30e-6 * np.random.default_rng(2).standard_normal(len(v1))
     fitted = fit_stage1(v1, x, s1).stage
     assert abs(fitted.offset - truth.offset) < OFFSET_BUDGET
     assert abs(fitted.gain / truth.gain - 1) < GAIN_BUDGET
+    assert abs(fitted.gain_dac / truth.gain_dac - 1) < GAIN_BUDGET
+    assert (fitted.gain_dac - fitted.gain) == pytest.approx(0.0049, abs=2e-4)
     assert abs(fitted.pole - truth.pole) < POLE_BUDGET
 
 
@@ -236,6 +239,15 @@ def test_trim_refuses_truncated_and_mismatched_captures(leaky_capture):
         trim(d1, d2[:-1])
 
 
+def test_trim_refuses_a_capture_without_a_tone():
+    zeros = np.zeros(MIN_CYCLES, dtype=np.int64)
+    with pytest.raises(ValueError, match="tone"):
+        trim(zeros, np.ones(MIN_CYCLES, dtype=np.int64))
+    idle = run(np.zeros(MIN_CYCLES), Stage1(noise=1e-3), seed=3)
+    with pytest.raises(ValueError, match="tone"):
+        trim(idle["d1"], idle["d2"])
+
+
 def test_trim_capture_file_round_trip(tmp_path, leaky_capture):
     d1, d2 = leaky_capture
     path = tmp_path / "capture.txt"
@@ -272,7 +284,8 @@ def test_state_noise_adds_phases_in_power():
     figures = parse_figures(noise_log(**{"noise_p1 stage1 total": 30e-6,
                                          "noise_p2 stage1 total": 40e-6,
                                          "noise_p2 stage1 band": 1e-6}), NOISE_NAMES)
-    assert state_noise(figures, 1) == pytest.approx(50e-6)
+    assert state_noise(figures, 1) == pytest.approx(math.sqrt(30e-6 ** 2 + 40e-6 ** 2
+                                                              + 64 * 1e-6 ** 2))
 
 
 def test_state_noise_keeps_in_band_flicker_power():
@@ -280,8 +293,8 @@ def test_state_noise_keeps_in_band_flicker_power():
                                          "noise_p2 stage1 total": 80e-6,
                                          "noise_p2 stage1 band": 20e-6}), NOISE_NAMES)
     sigma = state_noise(figures, 1)
-    # White samples of sigma put sigma**2 / 64 in the band, as measured
-    assert sigma ** 2 / 64 == pytest.approx(20e-6 ** 2)
+    # The folded share of the total and the band's own power, in the band
+    assert sigma ** 2 / 64 == pytest.approx(80e-6 ** 2 / 64 + 20e-6 ** 2)
 
 
 def test_noise_figures_refuse_missing_and_garbled_lines():
@@ -292,3 +305,58 @@ def test_noise_figures_refuse_missing_and_garbled_lines():
         parse_figures(text.replace("= 1e-05", "= nan", 1), NOISE_NAMES)
     with pytest.raises(ValueError):
         parse_figures(text + "\n" + text.splitlines()[0], NOISE_NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Fit run stimulus and sampling
+# ----------------------------------------------------------------------------
+
+class FakeCorner:
+    vcm = 0.9
+    vdd = 1.8
+    vref = 0.8
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.split("\nV") if line.startswith(source[1:]))
+    numbers = [float(value) for value in
+               line.split("PWL(")[1].split(")")[0].replace("+", " ").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_stimulus_edges_line_up_with_the_cycles():
+    stimulus = {"x": np.array([0.1, -0.2, -0.2]), "v1": np.array([0.3, -0.1, 0.2]),
+                "d1": np.array([1, 0, 1])}
+    text = stimulus_text(FakeCorner, stimulus)
+    # d holds the history 0 through cycle 1, then each decision from 98.4 ns
+    assert pwl_points(text, "VD1")[:3] == [(0.0, 0.0), (pytest.approx(98.4e-9), 0.0),
+                                          (pytest.approx(98.6e-9), 1.8)]
+    # x[1] arrives at 60 ns of cycle 1, before the p1 of cycle 2 that samples it
+    assert pwl_points(text, "VXP")[:3] == [(0.0, pytest.approx(0.95)),
+                                          (pytest.approx(60e-9), pytest.approx(0.95)),
+                                          (pytest.approx(61e-9), pytest.approx(0.8))]
+    # The second stage sees v1 = 0 in cycle 1 and v1[0] from 55 ns
+    assert pwl_points(text, "VUN")[:3] == [(0.0, 0.9), (pytest.approx(55e-9), 0.9),
+                                          (pytest.approx(60e-9), pytest.approx(0.75))]
+
+
+def test_outputs_are_held_before_the_next_p1_opens():
+    assert held_times(3) == pytest.approx([145.5e-9, 245.5e-9, 345.5e-9])
+
+
+def test_fit_budget_on_the_fit_stimulus():
+    total = FIT_WARM + FIT_CYCLES
+    stimulus = fit_stimulus(total)
+    s1 = 2.0 * stimulus["d1"] - 1
+    truth = Stage1(gain=0.4998, pole=1 - 3e-4, offset=-20e-6, gain_dac=0.5005)
+    v1 = replay_stage1(truth, 0.0, stimulus["x"], s1)
+    v1 = v1 + 20e-6 * np.random.default_rng(8).standard_normal(total)
+    window = slice(FIT_WARM, total)
+    fitted = fit_stage1(v1[window], stimulus["x"][window], s1[window])
+    budgets = {"offset": OFFSET_BUDGET, "gain": GAIN_BUDGET, "gain_dac": GAIN_BUDGET,
+               "pole": POLE_BUDGET}
+    check_fit(fitted, budgets)
+    assert abs(fitted.stage.pole - truth.pole) < POLE_BUDGET
+    assert abs(fitted.stage.offset - truth.offset) < OFFSET_BUDGET
+    with pytest.raises(ValueError, match="pole"):
+        check_fit(fitted, {"pole": fitted.deviation["pole"] / 2})

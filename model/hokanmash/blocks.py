@@ -5,16 +5,18 @@
 import numpy as np
 
 from . import spice
-from .fit import fit_stage1, fit_stage2
-from .measure import CLOCK_PERIOD, P2_END_NS, bits, cycle_time, read_capture, sample
+from .fit import GAIN_BUDGET, OFFSET_BUDGET, POLE_BUDGET, fit_stage1, fit_stage2
+from .measure import (CLOCK_PERIOD, P1_END_NS, bits, common_mode, cycle_time, read_capture,
+                      sample)
 from .modulator import run
 
-FIT_WARM    = 16
+FIT_WARM    = 24
 FIT_CYCLES  = 84
 FIT_SEED    = 20261222
 SEGMENT     = 10
 LEVEL_FS    = 0.2
 RANGE_LIMIT = 0.5
+CM_LIMIT    = 5e-3
 
 # Edges of the bench sources, in ns into the cycle
 X_CHANGE_NS  = 60.0
@@ -66,19 +68,40 @@ def stimulus_text(corner, stimulus):
     return "\n".join(lines) + "\n"
 
 
+def held_times(cycles):
+    """Where the outputs of cycles 1 ... cycles are held, before the next p1 opens.
+
+    A nanosecond after p2 opens the outputs still carry about 0.07% of the
+    cycle's step, which the hold phase settles without moving Cf's charge,
+    so the held value is the integrator's state. It is also what the
+    second stage samples.
+    """
+    return cycle_time(np.arange(2, cycles + 2), P1_END_NS)
+
+
 def sampled_outputs(capture, cycles):
-    """v1 and v2 at the end of p2 of cycles 1 ... cycles."""
-    times = (np.arange(cycles)) * CLOCK_PERIOD + P2_END_NS * 1e-9
+    """v1 and v2 of cycles 1 ... cycles, held."""
+    times = held_times(cycles)
     v1 = sample(capture, "v1p", times) - sample(capture, "v1n", times)
     v2 = sample(capture, "v2p", times) - sample(capture, "v2n", times)
     return v1, v2
+
+
+def check_fit(fit, budgets):
+    """Raises ValueError when a parameter's standard error exceeds its budget."""
+    for name, budget in budgets.items():
+        if fit.deviation[name] > budget:
+            raise ValueError(f"the fit's {name} has a standard error of "
+                             f"{fit.deviation[name]:.3g}, beyond its budget of {budget:g}")
 
 
 def fit_blocks(corner, warm=FIT_WARM, cycles=FIT_CYCLES, seed=FIT_SEED, timeout_s=1800):
     """Stage 1 and stage 2 fits from one transistor run at the corner.
 
     Raises ValueError when either output leaves +-RANGE_LIMIT in the fitted
-    window, because the fit would then describe a clipped integrator.
+    window, because the fit would then describe a clipped integrator, when
+    either output's common mode is more than CM_LIMIT from vcm as the window
+    opens, and when the first stage's fit misses its budget.
     """
     total = warm + cycles
     stimulus = fit_stimulus(total, seed, corner.vref)
@@ -89,6 +112,13 @@ def fit_blocks(corner, warm=FIT_WARM, cycles=FIT_CYCLES, seed=FIT_SEED, timeout_
     v1, v2 = sampled_outputs(capture, total)
 
     window = slice(warm, total)
+    start = cycle_time(np.array([warm + 1]), P1_END_NS)
+    common_modes = [float(common_mode(capture, f"{name}p", f"{name}n", start, corner.vcm)[0])
+                    for name in ("v1", "v2")]
+    if max(abs(value) for value in common_modes) > CM_LIMIT:
+        raise ValueError(f"output common modes {common_modes[0] * 1e3:.2f} and "
+                         f"{common_modes[1] * 1e3:.2f} mV as the fit window opens, "
+                         f"beyond {CM_LIMIT * 1e3:g} mV")
     for name, values in (("v1", v1), ("v2", v2)):
         peak = float(np.max(np.abs(values[window])))
         if peak > RANGE_LIMIT:
@@ -101,7 +131,9 @@ def fit_blocks(corner, warm=FIT_WARM, cycles=FIT_CYCLES, seed=FIT_SEED, timeout_
     stage1 = fit_stage1(v1[window], stimulus["x"][window], s1[window], corner.vref)
     stage2 = fit_stage2(v2[window], stimulus["v1"][window], s1[window], s2[window],
                         corner.vref)
-    return {"stage1": stage1, "stage2": stage2,
+    check_fit(stage1, {"offset": OFFSET_BUDGET, "gain": GAIN_BUDGET, "gain_dac": GAIN_BUDGET,
+                       "pole": POLE_BUDGET})
+    return {"stage1": stage1, "stage2": stage2, "common_modes": common_modes,
             "v1_peak": float(np.max(np.abs(v1[window]))),
             "v2_peak": float(np.max(np.abs(v2[window])))}
 
@@ -111,6 +143,7 @@ def print_fits(fits):
     stage1 = fits["stage1"].stage
     stage2 = fits["stage2"].stage
     print(f"g1 = {stage1.gain:.6f}")
+    print(f"g1_dac = {stage1.gain_dac:.6f}")
     print(f"leak1_ppm = {(1 - stage1.pole) * 1e6:.2f}")
     print(f"offset1_uv = {stage1.offset * 1e6:.2f}")
     print(f"fit1_residual_uv = {fits['stage1'].residual * 1e6:.2f}")
@@ -121,6 +154,11 @@ def print_fits(fits):
     print(f"fit2_residual_uv = {fits['stage2'].residual * 1e6:.2f}")
     print(f"fit_v1_peak_v = {fits['v1_peak']:.4f}")
     print(f"fit_v2_peak_v = {fits['v2_peak']:.4f}")
+    print(f"fit_cm_mv = {1e3 * max(abs(value) for value in fits['common_modes']):.3f}")
+    deviation = fits["stage1"].deviation
+    print(f"fit1_pole_sd_ppm = {deviation['pole'] * 1e6:.2f}")
+    print(f"fit1_gain_sd_pct = {deviation['gain'] * 100:.4f}")
+    print(f"fit1_offset_sd_uv = {deviation['offset'] * 1e6:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -157,15 +195,16 @@ def parse_figures(text, names):
 def state_noise(figures, stage, osr=64):
     """Rms noise a cycle of one stage's output, white-equivalent.
 
-    The p1 and p2 charges add. The model's white samples put 1/osr of their
-    power in the band, so in-band p2 noise above that (the OTA's flicker
-    noise) is added at osr times its power, which keeps the in-band power.
+    The p1 and p2 charges add, and the model's white samples fold 1/osr of
+    that power into the band, as sampling folds the wideband noise. The
+    continuous-time noise in the band (mostly the OTA's flicker noise) comes
+    on top, so it is added at osr times its power. Its white share is counted
+    twice by that, which errs high.
     """
     p1 = figures[f"noise_p1 stage{stage} total"] ** 2
     p2 = figures[f"noise_p2 stage{stage} total"] ** 2
     band = figures[f"noise_p2 stage{stage} band"] ** 2
-    excess = max(0.0, band - p2 / osr)
-    return float(np.sqrt(p1 + p2 + osr * excess))
+    return float(np.sqrt(p1 + p2 + osr * band))
 
 
 def noise_estimate(corner, timeout_s=900):

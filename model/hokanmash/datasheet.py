@@ -43,7 +43,7 @@ FULL_SCALE_POWER = 0.5
 # that the model or the log has changed.
 REDRAW_TOLERANCE_DB = 1.0
 
-FIT_NAMES = ("g1", "leak1_ppm", "offset1_uv", "fit1_residual_uv", "g2_v1", "g2_dac",
+FIT_NAMES = ("g1", "g1_dac", "leak1_ppm", "offset1_uv", "fit1_residual_uv", "g2_v1", "g2_dac",
              "leak2_ppm", "offset2_uv", "fit2_residual_uv", "fit_v1_peak_v", "fit_v2_peak_v")
 SNDR_NAMES = (FIT_NAMES + ("noise1_uv", "noise2_uv")
               + tuple(f"sndr_code_{code}_db" for code in CODES)
@@ -398,7 +398,8 @@ def model_logs(run, bench, names):
 
 def stages(figures):
     """The model's two stages from the fitted figures of a log."""
-    stage1 = Stage1(gain=figures["g1"], pole=1 - figures["leak1_ppm"] * 1e-6,
+    stage1 = Stage1(gain=figures["g1"], gain_dac=figures["g1_dac"],
+                    pole=1 - figures["leak1_ppm"] * 1e-6,
                     offset=figures["offset1_uv"] * 1e-6, noise=figures["noise1_uv"] * 1e-6)
     stage2 = Stage2(gain_v1=figures["g2_v1"], gain_dac=figures["g2_dac"],
                     pole=1 - figures["leak2_ppm"] * 1e-6,
@@ -1253,6 +1254,7 @@ def write_datasheet(inputs, curves):
 
 FIT_TABLE = (
     ("g1, stage 1 gain",                 "model_sndr",   "g1",               ".4f"),
+    ("g1 of the DAC",                    "model_sndr",   "g1_dac",           ".4f"),
     ("1 - p1, stage 1 leak (ppm)",       "model_sndr",   "leak1_ppm",        ".1f"),
     ("Stage 1 offset (uV)",              "model_sndr",   "offset1_uv",       ".1f"),
     ("Stage 1 fit residual (uV rms)",    "model_sndr",   "fit1_residual_uv", ".1f"),

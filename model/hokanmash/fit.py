@@ -62,23 +62,26 @@ def _least_squares(columns, target):
 
 
 def fit_stage1(v1, x, s1, vref=VREF):
-    """v1[n] = p v1[n-1] + g (x[n] - vref s1[n-1]) + g o, over n = 1 ...
+    """v1[n] = p v1[n-1] + g (x[n] + o) - g_dac vref s1[n-1], over n = 1 ...
 
-    v1 is sampled at the end of each cycle, x is the input that the cycle
-    samples, and s1 the decision that the next cycle's DAC applies.
+    v1 is the output held at the end of each cycle, x the input that the
+    cycle samples, and s1 the decision that the next cycle's DAC applies.
+    The DAC's switches inject charge by the decision, so its gain is fitted
+    apart from the input's.
     """
     records = _arrays("v1", v1=v1, x=x, s1=s1)
     v1, x = records["v1"], records["x"]
     s1 = _signs("s1", records["s1"])
 
-    drive = x[1:] - vref * s1[:-1]
-    (pole, gain, constant), residual, deviation = _least_squares(
-        [v1[:-1], drive, np.ones(len(drive))], v1[1:])
-    if gain <= 0:
-        raise ValueError(f"fitted gain {gain:g} is not positive")
-    stage = Stage1(gain=gain, pole=pole, offset=constant / gain)
+    dac = -vref * s1[:-1]
+    (pole, gain, gain_dac, constant), residual, deviation = _least_squares(
+        [v1[:-1], x[1:], dac, np.ones(len(dac))], v1[1:])
+    if gain <= 0 or gain_dac <= 0:
+        raise ValueError(f"fitted gains {gain:g} and {gain_dac:g} are not both positive")
+    stage = Stage1(gain=gain, pole=pole, offset=constant / gain, gain_dac=gain_dac)
     return Fit(stage, residual, {"pole": deviation[0], "gain": deviation[1] / gain,
-                                 "offset": deviation[2] / gain})
+                                 "gain_dac": deviation[2] / gain_dac,
+                                 "offset": deviation[3] / gain})
 
 
 def fit_stage2(v2, v1, s1, s2, vref=VREF):
@@ -120,8 +123,8 @@ def replay_stage1(stage, v1_start, x, s1, vref=VREF):
     v1 = np.empty(len(x))
     v1[0] = v1_start
     for n in range(1, len(x)):
-        v1[n] = (stage.pole * v1[n - 1]
-                 + stage.gain * (x[n] + stage.offset - vref * s1[n - 1]))
+        v1[n] = (stage.pole * v1[n - 1] + stage.gain * (x[n] + stage.offset)
+                 - stage.gain_dac * vref * s1[n - 1])
     return v1
 
 

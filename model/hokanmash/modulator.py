@@ -11,11 +11,12 @@ VREF = 0.8
 
 @dataclass(frozen=True)
 class Stage1:
-    """v1[n] = pole v1[n-1] + gain (x[n] + offset - vref s1[n-1]) + e1[n]"""
-    gain:   float = 0.5
-    pole:   float = 1.0
-    offset: float = 0.0
-    noise:  float = 0.0
+    """v1[n] = pole v1[n-1] + gain (x[n] + offset) - gain_dac vref s1[n-1] + e1[n]"""
+    gain:     float = 0.5
+    pole:     float = 1.0
+    offset:   float = 0.0
+    noise:    float = 0.0
+    gain_dac: float = 0.5
 
 
 @dataclass(frozen=True)
@@ -51,7 +52,7 @@ def run(x, stage1=Stage1(), stage2=Stage2(), vref=VREF, seed=None):
     drive1 = (stage1.gain * (x + stage1.offset) + noise1).tolist()
     noise2 = noise2.tolist()
 
-    g1, p1, r1 = stage1.gain, stage1.pole, stage1.gain * vref
+    p1, r1 = stage1.pole, stage1.gain_dac * vref
     a2, p2, r2 = stage2.gain_v1, stage2.pole, stage2.gain_dac * vref
     c2 = stage2.gain_v1 * stage2.offset
 

@@ -9,10 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from .cancel import POLE_SCALE, cancel
-from .spectrum import inband_noise
+from .spectrum import analyse, inband_noise
 
 MIN_CYCLES = 262144
 CODES      = range(16)
+
+# A capture whose tone stands less than this far above its in-band noise
+# (a dead stage, a missing tone) gives no code.
+MIN_TONE_DB = 20.0
 
 
 # ----------------------------------------------------------------------------
@@ -70,6 +74,13 @@ def noise_by_code(d1, d2, codes=CODES, min_cycles=MIN_CYCLES):
     # The band divides the record only for a multiple of 128 cycles, so the
     # oldest cycles beyond one are left out.
     usable = len(d1) - len(d1) % 128
+    reference = cancel(d1, d2, 0)[-usable:] / POLE_SCALE
+    if np.ptp(reference) == 0:
+        raise ValueError("the cancelled output is constant, so the capture holds no tone")
+    tone = analyse(reference, harmonics=())
+    if 10 * np.log10(tone["signal"] / tone["noise"]) < MIN_TONE_DB:
+        raise ValueError(f"the capture's tone stands less than {MIN_TONE_DB:g} dB "
+                         f"above its in-band noise")
     return {int(code): inband_noise(cancel(d1, d2, code)[-usable:] / POLE_SCALE)
             for code in codes}
 

@@ -33,7 +33,7 @@ cells are judged by `signoff`, and the parents are included by the benches.
 | `comparator` | StrongARM latch, buffer inverters, NAND SR latch, strobe inverter on p2d |
 | `bias` | beta multiplier with res_high_po and start-up, cascode bias legs |
 | `sw1`, `sw2` | bottom-plate sampling and 1-bit DAC switches, clock inverters and DAC gating |
-| `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2, Cf 4, Cd 1 a side); int1 is drawn (section 3) |
+| `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2, Cf 4, Cd 1 a side); int1 is drawn (section 5) |
 | `modulator` | the whole analog circuit |
 | `rtl/mash_cancel.sv` | cancellation logic, y = 4096 (s1[n-1] + s2[n]) - (4096 - k) s2[n-1] |
 
@@ -41,7 +41,7 @@ cells are judged by `signoff`, and the parents are included by the benches.
 
 The figures below come from `signoff sim` runs of each bench on 2026-12-22
 at the four corners of the locked limits file. The first integrator and its
-OTA and CMFB are drawn (section 3), and every bench that holds them
+OTA and CMFB are drawn (section 5), and every bench that holds them
 simulates their extraction by Magic, capacitance only, int2 included. The
 bias, the switches and the comparators are still schematics with junction
 areas and estimated wire loads. The source column says extracted where the
@@ -135,7 +135,82 @@ against the sign of its integrator. With 30 mV of comparator offset and
 10 mV of common-mode error the first OTA then needs +-0.62 V, inside the
 +-0.7 V over which `ota_dc` reads its gain.
 
-## 3 Layout
+## 3 Model and trim
+
+The model (`model/hokanmash/modulator.py`) runs both loops a cycle at a time:
+
+    v1[n] = p1 v1[n-1] + g1 (x[n] + o1 - vref s1[n-1]) + e1[n]
+    v2[n] = p2 v2[n-1] + a2 (v1[n-1] + o2) - b2 vref (s1[n-1] + s2[n-1]) + e2[n]
+
+with s = sign(v) from ideal comparators, and the cancellation of
+`model/hokanmash/cancel.py`, which is bit-exact with `rtl/mash_cancel.sv`.
+The parameters come from transistor runs at the corner that is judged, on
+the extracted first integrator, and are never typed in.
+
+- The fit run (`bench/int_fit.spice`, 108 cycles, the first 24 left out)
+  drives the first integrator open loop from an ideal first-order loop run
+  in the model on a seeded input held in levels of up to 0.2 of full scale
+  for 10 cycles each, so v1 stays within about 0.46 V and the leak shows in
+  the mean of each segment. The second integrator takes that loop's v1 from
+  a source through 100 ohm and closes its own loop through its comparator.
+  Both outputs are read where they are held, just before the next p1
+  opens. g1, p1 and o1, and a2, b2, p2 and o2, are fitted by least squares.
+  The run stops if v1 or v2 leaves +-0.5 V, if either common mode is more
+  than 5 mV from vcm as the window opens, or if a first-stage parameter's
+  standard error exceeds its share of the replay's budget (offset 50 uV,
+  gain 1%, pole 1e-4).
+- The noise (`bench/int_noise.spice`) is an estimate, because ngspice has
+  no periodic noise analysis. Each phase is held static, and `.noise`
+  integrates from 100 Hz to 10 GHz the charge that the phase leaves behind:
+  on the sampling and DAC capacitors at the end of p1 (kT/C of the
+  switches), and on Cf at the end of p2 (switches and OTA). The two add in
+  power into e1 and e2, white and Gaussian from a fixed seed, and p2's noise
+  in the band is kept at its own power where it exceeds the white share
+  (the OTA's flicker noise).
+- `model_replay` then runs the whole modulator on transistors for 240
+  cycles under a -6 dBFS sine (39 kHz), checks the common mode at cycle 40,
+  and replays cycles 41 to 240 open loop from the held outputs of cycle 40:
+  v1 from the transistors' own d1 and the input as the sampling
+  capacitors' bottom plates hold it before p1 opens, and v2 from the
+  measured v1, d1 and d2. It prints the rms errors in % of full scale.
+- `model_sndr` runs the model for 262,144 cycles at -6 dBFS (bin 523,
+  20 kHz), writes d1 and d2 to a capture file, trims from that file, and
+  prints the SNDR over 78.125 kHz at every code, at code 0 and at the
+  chosen code.
+
+The model is linear. The OTA's gain falls toward the ends of the swing, so
+the leak that a fit finds depends on the range it covers. At ss_1v7_m40c the
+fit run (v1 within 0.46 V) gives 118 ppm, while the same model fitted to the
+transistors' own 200-cycle sine record (0.56 V peak) gives 218 ppm (refits
+of the captures of `signoff sim` runs of `model_replay`). The trim code that
+the model picks is therefore an estimate, and on a part the trim runs on the
+part's own capture. The distortion at -6 dBFS is outside the model, and the
+long sine run on transistors (section 2.2) stands beside it.
+
+The trim procedure is product code (`model/hokanmash/trim.py`). From a
+capture of at least 262,144 cycles of d1 and d2 with a -6 dBFS tone in the
+band, it computes the in-band noise of the cancelled output for each code 0
+to 15 (Hann window, DC and the tone's lobe left out) and returns the code of
+least noise, the lower code where two are equal. A shorter capture, or one
+whose two bitstreams differ in length, is refused, as is a garbled file.
+
+    python3 -m hokanmash.trim CAPTURE     (PYTHONPATH=model; header 'd1 d2', one row of bits a cycle)
+    make trim CORNER=ss_1v7_105c          (fits, noise and model at that corner, about 6 minutes)
+
+## 4 Logic flow
+
+`flow/run.sh` takes `mash_cancel` through the stock OpenROAD flow of the
+PDK's sky130hd library (`$FLOW_HOME`), with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty as the flow's two corners and a hold margin of
+0.1 ns, clocked at 10 MHz with 20% of the period on each port, except d1
+and d2, which change up to 51 ns after clk rises, because the comparators
+strobe as p2d falls and decide within 3 ns. It then reads
+the routed database with the flow's extracted parasitics at both corners
+with a 5% derate and prints the detailed router's violations and the worst
+setup and hold slack. A failed or unfinished flow prints no figure and
+exits non-zero. It runs in about 90 s on one core.
+
+## 5 Layout
 
 The first integrator is drawn in Magic from the kit's device generators, one
 Tcl script a cell under `layout/`, and `make layout` writes the GDS of each
@@ -198,7 +273,7 @@ single runs.
 | LVS, Magic and netgen, three cells | 8 s |
 | Extraction, capacitance only, three cells | 8 s |
 
-## 4 Use
+## 6 Use
 
 The make targets are listed below.
 
@@ -208,7 +283,10 @@ The make targets are listed below.
 | `make corners` | `ota_dc` and `modulator_dc` at every corner with the 5-sample mismatch run, recorded in `runs/corners.txt` with any misses |
 | `make benches` | every other bench at every corner with the mismatch samples of its rows, recorded in `runs/benches.txt` with any misses |
 | `make crossings` | each block's shortest bench at the five crossings, recorded in `runs/crossings.txt` with any misses |
-| `make sine` | the whole modulator under a -6 dBFS sine at tt_1v8_27c and ss_1v7_105c, recorded in `runs/sine.txt` |
+| `make sine` | the whole modulator under a -6 dBFS sine for 4,096 cycles at tt_1v8_27c and ss_1v7_105c side by side, with its spectrum, recorded in `runs/sine.txt` |
+| `make trim CORNER=NAME` | the block fits, noise and model at one corner of the locked file, and the chosen code with the SNDR with and without it |
+| `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration and `runs/sine.txt` (`SIGNOFF_RUNS=DIR` reads another tree's runs) |
+| `make logic-flow` | the stock OpenROAD flow of the cancellation logic, and its violations and slack |
 | `make layout` | draws ota_fc, cmfb_sc and int1 into `build/layout/` |
 | `make extract` | draws them, then extracts them into `build/extracted/` (`signoff extract`) |
 | `make drawn` | `ota_dc` and `int1_step` on the extracted first integrator at every corner, in `signoff/int1.toml`, recorded in `runs/drawn.txt` |
@@ -222,19 +300,20 @@ under `layout/` is newer than its GDS. `make corners`, `make benches`,
 `make drawn` and `make crossings` run `JOBS` simulations at once (4 unless
 set), one thread each.
 
-## 5 Tools
+## 7 Tools
 
-The project needs ngspice, Icarus Verilog, GNU make, Python 3 with NumPy and
-pytest, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed
-on the machine. `signoff run signoff/hokan_mash.toml` runs every bench at
+The project needs ngspice, Icarus Verilog, GNU make, Python 3 with NumPy,
+pytest and matplotlib, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and
+Yosys with its slang reader, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off command installed on the machine. `signoff run signoff/hokan_mash.toml` runs every bench at
 every corner and holds each figure to the specification, and `signoff run
 signoff/int1.toml` signs the drawn first integrator: DRC, LVS, extraction and
 its two rows on the extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
-## 6 Run times
+## 8 Run times
 
 The CPU times below were taken with `/usr/bin/time` on single-thread ngspice
 runs of the decks as signoff writes them, or on a whole `signoff sim` of one
@@ -259,7 +338,7 @@ The extraction holds every finger of the OTA, and every dummy, as a device
 of its own: 256 devices in int1 against 45 in its schematic. This is why
 the runs on it take about twice as long.
 
-## 7 Departures from the plan
+## 9 Departures from the plan
 
 The architecture's ports and budgets are followed except as listed here.
 
@@ -269,8 +348,12 @@ The architecture's ports and budgets are followed except as listed here.
 | `comparator` clock | inverted p2d | p2d, inverted inside the cell | the strobe inverter sits beside the latch it drives |
 | Integrator feedback factor | 0.62 in p2, 0.9 in hold | about 0.5 and 0.69 | the 200 um2 input pair, sized for offset, adds about 0.9 pF to each summing node |
 | OTA load | about 1 pF a side | 1.06 pF compensation added | phase margin of the hold and gap loops and of the p2 loop at the fast corner, with about 0.1 pF of extracted wiring on each output |
+| Fit of the second integrator | d from an ideal loop, as for the first | closes its own loop through its comparator | a slip in its gain ratio would take v2 out of range within a few cycles (design failures 7.5) |
+| Fit record | not given | 108 cycles, 24 of them warm-up | about 5 minutes of CPU a fit, and CI fits every corner twice |
+| Replay input | the input | the input on the sampling capacitors' bottom plates | the plates lag the source through its resistance (design failures 7.10) |
+| Replay budget | offset 50 uV, gain 1% and pole 1e-4 spend 2.8, 2.7 and 1.5 mV | on the replay record at ss_1v7_m40c they move it by 2.9, 4.9 and 0.9 mV rms | the shares add to 8.7 mV against 8 mV, so the fit is held to them as standard errors, which run far below them |
 
-## 8 Status
+## 10 Status
 
 What is not built or not met yet is listed, with its best figure, in
 `signoff/pending`, which CI prints.
