@@ -139,7 +139,7 @@ against the sign of its integrator. With 30 mV of comparator offset and
 
 The model (`model/hokanmash/modulator.py`) runs both loops a cycle at a time:
 
-    v1[n] = p1 v1[n-1] + g1 (x[n] + o1 - vref s1[n-1]) + e1[n]
+    v1[n] = p1 v1[n-1] + g1 (x[n] + o1) - b1 vref s1[n-1] + e1[n]
     v2[n] = p2 v2[n-1] + a2 (v1[n-1] + o2) - b2 vref (s1[n-1] + s2[n-1]) + e2[n]
 
 with s = sign(v) from ideal comparators, and the cancellation of
@@ -154,7 +154,10 @@ the extracted first integrator, and are never typed in.
   the mean of each segment. The second integrator takes that loop's v1 from
   a source through 100 ohm and closes its own loop through its comparator.
   Both outputs are read where they are held, just before the next p1
-  opens. g1, p1 and o1, and a2, b2, p2 and o2, are fitted by least squares.
+  opens. g1, b1, p1 and o1, and a2, b2, p2 and o2, are fitted by least
+  squares. Each integrator is g z^-1/(1 - p z^-1) on its input with an input
+  offset, and its DAC enters with a gain of its own, because the DAC
+  switches inject charge by the decision (design failures 7.14).
   The run stops if v1 or v2 leaves +-0.5 V, if either common mode is more
   than 5 mV from vcm as the window opens, or if a first-stage parameter's
   standard error exceeds its share of the replay's budget (offset 50 uV,
@@ -350,6 +353,7 @@ The architecture's ports and budgets are followed except as listed here.
 | OTA load | about 1 pF a side | 1.06 pF compensation added | phase margin of the hold and gap loops and of the p2 loop at the fast corner, with about 0.1 pF of extracted wiring on each output |
 | Fit of the second integrator | d from an ideal loop, as for the first | closes its own loop through its comparator | a slip in its gain ratio would take v2 out of range within a few cycles (design failures 7.5) |
 | Fit record | not given | 108 cycles, 24 of them warm-up | about 5 minutes of CPU a fit, and CI fits every corner twice |
+| First-stage DAC gain | one gain for input and DAC | a gain of its own, as the second stage has | the DAC's gain runs 0.11% above the input's at ff_1v9_m40c (design failures 7.14) |
 | Replay input | the input | the input on the sampling capacitors' bottom plates | the plates lag the source through its resistance (design failures 7.10) |
 | Replay budget | offset 50 uV, gain 1% and pole 1e-4 spend 2.8, 2.7 and 1.5 mV | on the replay record at ss_1v7_m40c they move it by 2.9, 4.9 and 0.9 mV rms | the shares add to 8.7 mV against 8 mV, so the fit is held to them as standard errors, which run far below them |
 
