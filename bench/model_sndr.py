@@ -15,8 +15,11 @@ from hokanmash.modulator import run, sine  # noqa: E402
 from hokanmash.spectrum import sndr_db  # noqa: E402
 from hokanmash.trim import CODES, MIN_CYCLES, read_capture, trim, write_capture  # noqa: E402
 
-TONE_BIN   = 523
+# A tester's tone is never locked to the capture, so the tone lies off the
+# bin grid (19.96 kHz).
+TONE_BIN   = 523.37
 MODEL_SEED = 64
+LEVELS_DBFS = (-60, -50, -40, -30, -20, -12, -6, -3, -1)
 
 
 def main():
@@ -40,12 +43,21 @@ def main():
     write_capture(capture, result["d1"], result["d2"])
     code, _ = trim(*read_capture(capture))
 
+    sndr = {each: sndr_db(cancel(result["d1"], result["d2"], each) / POLE_SCALE)
+            for each in CODES}
     for each in CODES:
-        value = sndr_db(cancel(result["d1"], result["d2"], each) / POLE_SCALE)
-        print(f"sndr_code_{each}_db = {value:.3f}")
+        print(f"sndr_code_{each}_db = {sndr[each]:.3f}")
     print(f"code = {code}")
-    print(f"sndr_untrim_db = {sndr_db(cancel(result['d1'], result['d2'], 0) / POLE_SCALE):.3f}")
-    print(f"sndr_trim_db = {sndr_db(cancel(result['d1'], result['d2'], code) / POLE_SCALE):.3f}")
+    print(f"sndr_untrim_db = {sndr[0]:.3f}")
+    print(f"sndr_trim_db = {sndr[code]:.3f}")
+
+    # Input level sweep at the chosen code
+    for level in LEVELS_DBFS:
+        amplitude = corner.vref * 10 ** (level / 20)
+        record = run(sine(MIN_CYCLES, TONE_BIN, amplitude), stage1, stage2, corner.vref,
+                     seed=MODEL_SEED)
+        value = sndr_db(cancel(record["d1"], record["d2"], code) / POLE_SCALE)
+        print(f"sndr_m{abs(level)}dbfs_db = {value:.3f}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"bench_cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return 0

@@ -16,6 +16,7 @@ from hokanmash.measure import (CLOCK_PERIOD, bits, cycle_time,  # noqa: E402
                                report_common_modes, sample, sign_misses)
 from hokanmash.rtl_run import run_cancel_rtl  # noqa: E402
 from hokanmash.spectrum import analyse, harmonic_dbc  # noqa: E402
+from hokanmash.trim import write_capture  # noqa: E402
 
 WARM = 40
 CM_LIMIT = 5e-3
@@ -55,22 +56,26 @@ def main():
     print(f"d2_sign_misses = {sign_misses(v2, d2, OFFSET_MARGIN)}")
 
     # Spectrum of the cancelled output, through the product logic at code 0
-    # A coherent tone leaks one bin a side under the Hann window, so the
-    # lobes are narrowed to fit the harmonics into a short record's band.
+    # The band of a 4096-cycle record holds 32 bins, so one bin of DC is
+    # left out.
+    write_capture(os.path.join(run_dir, "bits.txt"), d1, d2)
     y = run_cancel_rtl(list(d1), list(d2), 0, run_dir)
     if not np.array_equal(y, cancel(d1, d2, 0)):
         print("RTL and reference cancellation differ", file=sys.stderr)
         return 1
     if len(cycles) % 128 == 0:
+        sndr = {}
         for code in range(16):
-            result = analyse(cancel(d1, d2, code) / POLE_SCALE, lobe=1, dc=1)
-            print(f"sndr_code_{code}_db = {result['sndr_db']:.2f}")
+            result = analyse(cancel(d1, d2, code) / POLE_SCALE, dc=1)
+            sndr[code] = result["sndr_db"]
+            print(f"sndr_code_{code}_db = {sndr[code]:.2f}")
             if code == 0:
-                print(f"tone_bin = {result['tone_bin']}")
+                print(f"tone_bin = {result['tone_bin']:.3f}")
                 for order in (2, 3):
                     level, bound = harmonic_dbc(result, order)
                     print(f"hd{order}_dbc = {level:.2f}")
                     print(f"hd{order}_below_noise = {int(bound)}")
+        print(f"best_code = {max(sndr, key=lambda code: (round(sndr[code], 2), -code))}")
 
     # Common mode at the start of the record
     return 0 if report_common_modes(capture, WARM, vcm, CM_LIMIT) else 1

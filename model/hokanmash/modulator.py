@@ -80,6 +80,6 @@ def run(x, stage1=Stage1(), stage2=Stage2(), vref=VREF, seed=None):
 
 
 def sine(cycles, bin_index, amplitude, phase=0.0):
-    """Coherent sine of bin_index periods over the record."""
+    """Sine of bin_index periods over the record, coherent when that is whole."""
     n = np.arange(cycles)
     return amplitude * np.sin(2 * np.pi * bin_index * n / cycles + phase)

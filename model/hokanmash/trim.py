@@ -14,9 +14,10 @@ from .spectrum import analyse, inband_noise
 MIN_CYCLES = 262144
 CODES      = range(16)
 
-# A capture whose tone stands less than this far above its in-band noise
-# (a dead stage, a missing tone) gives no code.
-MIN_TONE_DB = 20.0
+# A capture whose tone is weaker than this, or stands less than this far
+# above its in-band noise (a dead stage, a missing tone), gives no code.
+MIN_TONE_DBFS = -20.0
+MIN_TONE_DB   = 20.0
 
 
 # ----------------------------------------------------------------------------
@@ -78,10 +79,15 @@ def noise_by_code(d1, d2, codes=CODES, min_cycles=MIN_CYCLES):
     if np.ptp(reference) == 0:
         raise ValueError("the cancelled output is constant, so the capture holds no tone")
     tone = analyse(reference, harmonics=())
+    if 10 * np.log10(2 * tone["signal"]) < MIN_TONE_DBFS:
+        raise ValueError(f"the capture's tone lies below {MIN_TONE_DBFS:g} dBFS")
     if 10 * np.log10(tone["signal"] / tone["noise"]) < MIN_TONE_DB:
         raise ValueError(f"the capture's tone stands less than {MIN_TONE_DB:g} dB "
                          f"above its in-band noise")
-    return {int(code): inband_noise(cancel(d1, d2, code)[-usable:] / POLE_SCALE)
+
+    # The tone's frequency does not move with the code
+    return {int(code): inband_noise(cancel(d1, d2, code)[-usable:] / POLE_SCALE,
+                                    frequency=tone["tone_bin"])
             for code in codes}
 
 
