@@ -102,24 +102,22 @@ VSET2   set2  0     0.6
 RC2     xint2.cmc set2 1G noisy=0
 
 * ----------------------------------------------------------------------------
-* Probes of the kept charge, in volts of the integrator's output
+* Probes of the charge each cycle moves, in volts of the integrator's output
 * ----------------------------------------------------------------------------
-* p2 leaves charge on Cf (summing node less output). p1 leaves charge on the
-* sampling and DAC capacitors, which the next p2 moves onto Cf with the
-* gains Cs/Cf and Cd/Cf. The probes are chained linear sources that drive
-* nothing, because ngspice gives a behavioural source no noise.
-EQ12A   q12a  0     s1p   v1p   1
-EQ12    q12   q12a  s1n   v1n   -1
-EQ11A   q11a  0     ct1p  cb1p  0.5
-EQ11    q11   q11a  ct1n  cb1n  -0.5
-EQ22A   q22a  0     s2p   v2p   1
-EQ22    q22   q22a  s2n   v2n   -1
-EQ21A   q21a  0     ct2p  bs2p  0.5
-EQ21B   q21b  q21a  ct2n  bs2n  -0.5
-EQ21C   q21c  q21b  ct2p  bd1p  0.25
-EQ21D   q21d  q21c  ct2n  bd1n  -0.25
-EQ21E   q21e  q21d  ct2p  bd2p  0.25
-EQ21    q21   q21e  ct2n  bd2n  -0.25
+* The sampling and DAC capacitors bring the charge that p1 leaves on them and
+* take away the charge that p2 leaves on them, with the gains Cs/Cf and
+* Cd/Cf, so one probe a stage reads both phases. Cf's own charge also holds
+* the summing node's parasitic times the OTA's noise, which the next p2
+* gives back, so it is not probed. The probes are chained linear sources
+* that drive nothing, because ngspice gives a behavioural source no noise.
+EQ1A    q1a   0     ct1p  cb1p  0.5
+EQ1     q1    q1a   ct1n  cb1n  -0.5
+EQ2A    q2a   0     ct2p  bs2p  0.5
+EQ2B    q2b   q2a   ct2n  bs2n  -0.5
+EQ2C    q2c   q2b   ct2p  bd1p  0.25
+EQ2D    q2d   q2c   ct2n  bd1n  -0.25
+EQ2E    q2e   q2d   ct2p  bd2p  0.25
+EQ2     q2    q2e   ct2n  bd2n  -0.25
 
 .options sparse
 
@@ -133,23 +131,23 @@ foreach phase 1 2
   op
   let set1_lo = v(vbn1) - 0.015
   let set1_hi = v(vbn1) + 0.015
-  dc VSET1 $&set1_lo $&set1_hi 0.0015
+  dc VSET1 $&set1_lo $&set1_hi 0.003
   let cm1 = (v(v1p) + v(v1n)) / 2 - v(vcm)
   meas dc set1_v when cm1=0
   alter VSET1 dc = $&set1_v
   let set2_lo = v(vbn2)[0] - 0.015
   let set2_hi = v(vbn2)[0] + 0.015
-  dc VSET2 $&set2_lo $&set2_hi 0.0015
+  dc VSET2 $&set2_lo $&set2_hi 0.003
   let cm2 = (v(v2p) + v(v2n)) / 2 - v(vcm)
   meas dc set2_v when cm2=0
   alter VSET2 dc = $&set2_v
 
   * Whole spectrum, then the band alone
   foreach stage 1 2
-    noise v(q$stage$phase) VIN1 dec 20 100 10G
+    noise v(q$stage) VIN1 dec 20 100 10G
     let total = onoise_total
     echo "noise_p$phase stage$stage total = $&total"
-    noise v(q$stage$phase) VIN1 dec 40 100 78.125k
+    noise v(q$stage) VIN1 dec 40 100 78.125k
     let band = onoise_total
     echo "noise_p$phase stage$stage band = $&band"
   end

@@ -192,16 +192,32 @@ def parse_figures(text, names):
     return found
 
 
-def state_noise(figures, stage, osr=64):
+# Sampling island of each stage, per side: the top plate's capacitors, which
+# the top-plate switch leaves holding kT C of charge noise at the end of p1,
+# and the feedback capacitor that takes that charge in p2.
+SAMPLING_ISLAND_F = {1: 1e-12, 2: 2e-12}
+FEEDBACK_F        = {1: 2e-12, 2: 2e-12}
+BOLTZMANN         = 1.380649e-23
+
+
+def sampled_ktc(stage, temp_c):
+    """Rms output noise a cycle of the charge kT C that p1 leaves, both sides."""
+    charge = 2 * BOLTZMANN * (temp_c + 273.15) * SAMPLING_ISLAND_F[stage]
+    return float(np.sqrt(charge)) / FEEDBACK_F[stage]
+
+
+def state_noise(figures, stage, temp_c, osr=64):
     """Rms noise a cycle of one stage's output, white-equivalent.
 
     The p1 and p2 charges add, and the model's white samples fold 1/osr of
     that power into the band, as sampling folds the wideband noise. The
-    continuous-time noise in the band (mostly the OTA's flicker noise) comes
-    on top, so it is added at osr times its power. Its white share is counted
-    twice by that, which errs high.
+    kit's switches make less thermal noise than 4kT/R in the .noise run, so
+    the p1 charge is taken at no less than kT C. The continuous-time noise
+    in the band (mostly the OTA's flicker noise) comes on top, so it is
+    added at osr times its power. Its white share is counted twice by that,
+    which errs high.
     """
-    p1 = figures[f"noise_p1 stage{stage} total"] ** 2
+    p1 = max(figures[f"noise_p1 stage{stage} total"], sampled_ktc(stage, temp_c)) ** 2
     p2 = figures[f"noise_p2 stage{stage} total"] ** 2
     band = figures[f"noise_p2 stage{stage} band"] ** 2
     return float(np.sqrt(p1 + p2 + osr * band))
@@ -212,4 +228,5 @@ def noise_estimate(corner, timeout_s=900):
     deck = spice.compose(corner, "bench/int_noise.spice", "int_noise")
     text = spice.run(deck, timeout_s)
     figures = parse_figures(text, NOISE_NAMES)
-    return figures, state_noise(figures, 1), state_noise(figures, 2)
+    return (figures, state_noise(figures, 1, corner.temp),
+            state_noise(figures, 2, corner.temp))
