@@ -6,22 +6,25 @@
 
 * Beta multiplier
 * 20 uA a branch. XMN1 and XMP2 run at the current density of the OTA tail
-* and folding sources, so vbn and vbp drive those gates directly.
-XMN1    vbn    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
-+ as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMP1    vbn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
-+ as=6.96 ad=6.96 ps=48.58 pd=48.58
-XMP2    vbp    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
-+ as=6.96 ad=6.96 ps=48.58 pd=48.58
+* and folding sources, so vbn and vbp drive those gates directly. The
+* mirror references are single fingers, near the OTA's 50 and 60 um
+* fingers, because the density at a given gate voltage falls by about 2%
+* from 24 to 60 um fingers and would pull the output common mode low.
+XMN1    vbn    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
++ as=5.8 ad=5.8 ps=20.58 pd=20.58
+XMP1    vbn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=1
++ as=13.92 ad=13.92 ps=48.58 pd=48.58
+XMP2    vbp    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=1
++ as=13.92 ad=13.92 ps=48.58 pd=48.58
 * K = 4 as four separate copies of XMN1
-XMN2A   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
-+ as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2B   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
-+ as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2C   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
-+ as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2D   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
-+ as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2A   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
++ as=5.8 ad=5.8 ps=20.58 pd=20.58
+XMN2B   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
++ as=5.8 ad=5.8 ps=20.58 pd=20.58
+XMN2C   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
++ as=5.8 ad=5.8 ps=20.58 pd=20.58
+XMN2D   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
++ as=5.8 ad=5.8 ps=20.58 pd=20.58
 * About 3.2 kohm sets 20 uA at the typical corner
 XR1     rs     vss    vss    sky130_fd_pr__res_high_po  w=1 l=8.6
 
@@ -31,10 +34,10 @@ XR1     rs     vss    vss    sky130_fd_pr__res_high_po  w=1 l=8.6
 * larger, and the sinks' drains follow that drop. It is sized so the sink
 * keeps about 0.1 V over its saturation voltage at 0.55 V out in every
 * corner and crossing, and the cascode gets the rest.
-XMPCN   vcn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=2
-+ as=6.96 ad=6.96 ps=48.58 pd=48.58
-XMCN1   vcn    vcn    ncx    vss   sky130_fd_pr__nfet_01v8  w=16 l=1 nf=2
-+ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN   vcn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=1
++ as=13.92 ad=13.92 ps=48.58 pd=48.58
+XMCN1   vcn    vcn    ncx    vss   sky130_fd_pr__nfet_01v8  w=16 l=1 nf=1
++ as=4.64 ad=4.64 ps=16.58 pd=16.58
 XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=3 l=2 nf=1
 + as=0.87 ad=0.87 ps=6.58 pd=6.58
 
@@ -44,10 +47,10 @@ XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=3 l=2 nf=1
 * drops about 0.2 V at the typical corner. Its width leaves the folding
 * sources only 40 to 60 mV over saturation with the output at 1.25 V,
 * because the PMOS stack has the least room at 1.7 V.
-XMNCP   vcp    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=2
-+ as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMCP1   vcp    vcp    pcx    vdd   sky130_fd_pr__pfet_01v8  w=36 l=1 nf=2
-+ as=5.22 ad=5.22 ps=36.58 pd=36.58
+XMNCP   vcp    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
++ as=5.8 ad=5.8 ps=20.58 pd=20.58
+XMCP1   vcp    vcp    pcx    vdd   sky130_fd_pr__pfet_01v8  w=36 l=1 nf=1
++ as=10.44 ad=10.44 ps=36.58 pd=36.58
 XMCP2   pcx    vcp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=17 l=2 nf=2
 + as=2.47 ad=2.47 ps=17.58 pd=17.58
 

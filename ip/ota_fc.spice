@@ -8,46 +8,48 @@
 * Input pair and tail
 * Low-threshold pair, 200 um2 a side for offset, leaves the tail about
 * 0.3 V at 0.9 V common mode in the slow and cold corner.
-XMINP   foldn  inp    tail   vss   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 nf=20
-+ as=29 ad=29 ps=205.8 pd=205.8
-XMINN   foldp  inn    tail   vss   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 nf=20
-+ as=29 ad=29 ps=205.8 pd=205.8
+XMINP   foldn  inp    tail   vss   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 nf=4
++ as=29 ad=29 ps=201.16 pd=201.16
+XMINN   foldp  inn    tail   vss   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 nf=4
++ as=29 ad=29 ps=201.16 pd=201.16
 * 200 uA, ten times the bias diode at the same density
-XMTAIL  tail   vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=200 l=2 nf=20
-+ as=29 ad=29 ps=205.8 pd=205.8
+XMTAIL  tail   vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=200 l=2 nf=4
++ as=29 ad=29 ps=201.16 pd=201.16
 
 * Folding sources
 * 200 uA each at an overdrive of 0.12 V, ten times the bias mirror
-XMSRCP  foldp  vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=480 l=2 nf=24
-+ as=69.6 ad=69.6 ps=486.96 pd=486.96
-XMSRCN  foldn  vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=480 l=2 nf=24
-+ as=69.6 ad=69.6 ps=486.96 pd=486.96
+XMSRCP  foldp  vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=480 l=2 nf=8
++ as=69.6 ad=69.6 ps=482.32 pd=482.32
+XMSRCN  foldn  vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=480 l=2 nf=8
++ as=69.6 ad=69.6 ps=482.32 pd=482.32
 
 * PMOS cascodes
 * 360 um holds the cascode about 50 mV into saturation with the output at
 * 1.25 V in the slow, hot, low-resistance crossing, where the bias current
 * is 1.5 times typical. Wider costs phase margin at the folding node.
-XMCPP   outp   vcp    foldp  vdd   sky130_fd_pr__pfet_01v8  w=360 l=1 nf=24
-+ as=52.2 ad=52.2 ps=366.96 pd=366.96
-XMCPN   outn   vcp    foldn  vdd   sky130_fd_pr__pfet_01v8  w=360 l=1 nf=24
-+ as=52.2 ad=52.2 ps=366.96 pd=366.96
+XMCPP   outp   vcp    foldp  vdd   sky130_fd_pr__pfet_01v8  w=360 l=1 nf=6
++ as=52.2 ad=52.2 ps=361.74 pd=361.74
+XMCPN   outn   vcp    foldn  vdd   sky130_fd_pr__pfet_01v8  w=360 l=1 nf=6
++ as=52.2 ad=52.2 ps=361.74 pd=361.74
 
 * NMOS cascodes
 * 80 um keeps the cascode in saturation with the output at 0.55 V in the
 * hot, high-current crossings
-XMCNP   outp   vcn    sinkp  vss   sky130_fd_pr__nfet_01v8  w=80 l=1 nf=8
-+ as=11.6 ad=11.6 ps=82.32 pd=82.32
-XMCNN   outn   vcn    sinkn  vss   sky130_fd_pr__nfet_01v8  w=80 l=1 nf=8
-+ as=11.6 ad=11.6 ps=82.32 pd=82.32
+XMCNP   outp   vcn    sinkp  vss   sky130_fd_pr__nfet_01v8  w=80 l=1 nf=2
++ as=11.6 ad=11.6 ps=80.58 pd=80.58
+XMCNN   outn   vcn    sinkn  vss   sky130_fd_pr__nfet_01v8  w=80 l=1 nf=2
++ as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * Sinks under common-mode control
-* Half the tail at the same length, 5% wider because the sinks run at a
-* lower drain voltage, so 100 uA each flows when cmc equals vbn.
+* Half the tail, in fingers of the tail's size, so the two match in
+* density. At their lower drain voltage they carry slightly less than half
+* the tail's current with cmc at vbn, which keeps the output common mode
+* within 2 mV of vcm at every corner.
 * Raising cmc pulls both outputs down.
-XMSINKP sinkp  cmc    vss    vss   sky130_fd_pr__nfet_01v8  w=105 l=2 nf=10
-+ as=15.23 ad=15.23 ps=107.9 pd=107.9
-XMSINKN sinkn  cmc    vss    vss   sky130_fd_pr__nfet_01v8  w=105 l=2 nf=10
-+ as=15.23 ad=15.23 ps=107.9 pd=107.9
+XMSINKP sinkp  cmc    vss    vss   sky130_fd_pr__nfet_01v8  w=100 l=2 nf=2
++ as=14.5 ad=14.5 ps=100.58 pd=100.58
+XMSINKN sinkn  cmc    vss    vss   sky130_fd_pr__nfet_01v8  w=100 l=2 nf=2
++ as=14.5 ad=14.5 ps=100.58 pd=100.58
 
 * Output compensation
 * 1.06 pF a side (24 x 22 um) holds the crossover of the hold and gap

@@ -10,7 +10,7 @@ drc off
 
 # Coordinates are in um from the symmetry axis at x = 0; the cell's lower-left
 # corner is the origin of the drawn cell, so every x is shifted by the axis.
-set axis 65.505
+set axis 59.605
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -147,93 +147,98 @@ proc netlabel {name x y} {
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
+# Fingers are 40 to 60 um long, so that the extraction, which keeps every
+# finger as a device of its own, holds about a quarter of the devices that
+# 10 to 20 um fingers would give. Every gate is a bias or a slow input, and
+# a 60 um poly finger contacted at one end adds under 1 kohm, which no
+# figure of the OTA feels at 10 MHz.
 
 # Row bottoms (guard ring centre lines), top of cell
 set row_sink  5.0
-set row_casp  20.5
-set row_src   45.0
-set row_in    70.0
-set top       85.5
+set row_casp  64.5
+set row_src   134.2
+set row_in    199.2
+set top       254.7
 
 # Trunk centres on metal3
-set x_out     36.0
-set x_fold    22.0
+set x_out     30.0
+set x_fold    19.0
 set x_vbn    -17.0
 set x_vbp    -13.5
 set x_vcn    -10.0
 set x_vcp     -6.5
 set x_vdd     -2.0
 set x_vss      3.0
-set x_cmc      8.0
-set x_inn     -8.0
-set x_inp      8.0
+set x_cmc      5.0
+set x_inn     -4.0
+set x_inp      0.3
 
 # ----------------------------------------------------------------------------
 # Sinks and NMOS cascodes
 # ----------------------------------------------------------------------------
 
-set x [device xmcnp nfet_01v8 -43.36 $row_sink 10 1 8]
-set x [device xdsl  nfet_01v8 [expr {$x + 1.0}] $row_sink 10.5 2 2]
+set x [device xmcnp nfet_01v8 -15.01 $row_sink 40 1 2]
+set x [device xdsl  nfet_01v8 [expr {$x + 1.0}] $row_sink 50 2 1]
 # Abutted sink units would put their ring mcon rows under 0.19 um apart, so
 # they are drawn without ring vias and take vss through the dummies' rings.
-set x [device xsk1  nfet_01v8 $x $row_sink 10.5 2 5 viagt 0 viagb 0]
-set x [device xsk2  nfet_01v8 $x $row_sink 10.5 2 5 viagt 0 viagb 0]
-set x [device xsk3  nfet_01v8 $x $row_sink 10.5 2 5 viagt 0 viagb 0]
-set x [device xsk4  nfet_01v8 $x $row_sink 10.5 2 5 viagt 0 viagb 0]
-set x [device xdsr  nfet_01v8 $x $row_sink 10.5 2 2]
-set x [device xmcnn nfet_01v8 [expr {$x + 1.0}] $row_sink 10 1 8]
+set x [device xsk1  nfet_01v8 $x $row_sink 50 2 1 viagt 0 viagb 0]
+set x [device xsk2  nfet_01v8 $x $row_sink 50 2 1 viagt 0 viagb 0]
+set x [device xsk3  nfet_01v8 $x $row_sink 50 2 1 viagt 0 viagb 0]
+set x [device xsk4  nfet_01v8 $x $row_sink 50 2 1 viagt 0 viagb 0]
+set x [device xdsr  nfet_01v8 $x $row_sink 50 2 1]
+set x [device xmcnn nfet_01v8 [expr {$x + 1.0}] $row_sink 40 1 2]
 
 # ----------------------------------------------------------------------------
 # PMOS cascodes
 # ----------------------------------------------------------------------------
 
-set x [device xmcpp pfet_01v8 -32.1 $row_casp 15 1 24]
-set x [device xmcpn pfet_01v8 $x $row_casp 15 1 24]
+set x [device xmcpp pfet_01v8 -8.88 $row_casp 60 1 6]
+set x [device xmcpn pfet_01v8 $x $row_casp 60 1 6]
 
 # ----------------------------------------------------------------------------
 # Folding sources, ABBA ABBA
 # ----------------------------------------------------------------------------
 
-set x [device xdpl pfet_01v8 -65.24 $row_src 20 2 2]
+set x [device xdpl pfet_01v8 -26.31 $row_src 60 2 1]
 foreach name {xsa1 xsb1 xsb2 xsa2 xsa3 xsb3 xsb4 xsa4} {
-    set x [device $name pfet_01v8 $x $row_src 20 2 6]
+    set x [device $name pfet_01v8 $x $row_src 60 2 2]
 }
-set x [device xdpr pfet_01v8 $x $row_src 20 2 2]
+set x [device xdpr pfet_01v8 $x $row_src 60 2 1]
 
 # ----------------------------------------------------------------------------
 # Tail halves and input quad, ABBA
 # ----------------------------------------------------------------------------
 
-set x [device xtl  nfet_01v8     -55.84 $row_in 10 2 10]
-set x [device xdil nfet_01v8_lvt $x $row_in 10 1 2]
-set x [device xqa1 nfet_01v8_lvt $x $row_in 10 1 10]
-set x [device xqb1 nfet_01v8_lvt $x $row_in 10 1 10]
-set x [device xqb2 nfet_01v8_lvt $x $row_in 10 1 10]
-set x [device xqa2 nfet_01v8_lvt $x $row_in 10 1 10]
-set x [device xdir nfet_01v8_lvt $x $row_in 10 1 2]
-set x [device xtr  nfet_01v8     $x $row_in 10 2 10]
+set x [device xtl  nfet_01v8     -15.59 $row_in 50 2 2]
+set x [device xdil nfet_01v8_lvt $x $row_in 50 1 1]
+set x [device xqa1 nfet_01v8_lvt $x $row_in 50 1 2]
+set x [device xqb1 nfet_01v8_lvt $x $row_in 50 1 2]
+set x [device xqb2 nfet_01v8_lvt $x $row_in 50 1 2]
+set x [device xqa2 nfet_01v8_lvt $x $row_in 50 1 2]
+set x [device xdir nfet_01v8_lvt $x $row_in 50 1 1]
+set x [device xtr  nfet_01v8     $x $row_in 50 2 2]
 
 # ----------------------------------------------------------------------------
 # Compensation capacitors
 # ----------------------------------------------------------------------------
 
 # The outp capacitor is flipped so that both bottom-plate strips face outwards.
-box {*}[at -63.96 19.0] {*}[at -63.96 19.0]
+box {*}[at -58.06 19.0] {*}[at -58.06 19.0]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccp w 24 l 22
 select cell xccp
 sideways
 select clear
-box {*}[at 38.1 19.0] {*}[at 38.1 19.0]
+box {*}[at 32.2 19.0] {*}[at 32.2 19.0]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccn w 24 l 22
 
 # Top plates to the output trunks, bottom plates down to the sink row's rail
 foreach side {-1 1} {
     set xo [expr {$side * $x_out}]
-    rect m4 [expr {$side * 35.4}] 26.0 [expr {$side * 38.8}] 28.0
+    rect m4 [expr {$side * 29.4}] 26.0 [expr {$side * 32.9}] 28.0
     via via3 [expr {$xo - 0.3}] 26.3 [expr {$xo + 0.3}] 27.7
 
-    rect m3 [expr {$side * 49.0}] 4.385 [expr {$side * 51.0}] 19.3
-    stack [expr {$side * 50.0}] 4.75 m3
+    rect m3 [expr {$side * 43.1}] 4.385 [expr {$side * 45.1}] 19.3
+    stack [expr {$side * 44.1}] 4.75 m3
 }
 
 # ----------------------------------------------------------------------------
@@ -258,13 +263,13 @@ proc rail {x y side} {
     return [expr {$y + 0.19}]
 }
 
-set r4b [rail 51.0 $row_sink bottom]
-set r3b [rail 32.1 $row_casp bottom]
-set r3t [rail 32.1 [ringtop xmcpp] top]
-set r2b [rail 65.24 $row_src bottom]
-set r2t [rail 65.24 [ringtop xsa1] top]
-set r1b [rail 55.84 $row_in bottom]
-set r1t [rail 55.84 [ringtop xqa1] top]
+set r4b [rail 45.1 $row_sink bottom]
+set r3b [rail 8.88 $row_casp bottom]
+set r3t [rail 8.88 [ringtop xmcpp] top]
+set r2b [rail 26.31 $row_src bottom]
+set r2t [rail 26.31 [ringtop xsa1] top]
+set r1b [rail 15.59 $row_in bottom]
+set r1t [rail 15.59 [ringtop xqa1] top]
 
 foreach y [list $r4b $r1b $r1t] {
     stack $x_vss $y m3
@@ -276,53 +281,53 @@ foreach y [list $r3b $r3t $r2b $r2t] {
 # ----------------------------------------------------------------------------
 # Straps
 # ----------------------------------------------------------------------------
+# Each row's straps cross the middle of its shortest fingers.
 
 # Sink row: vss, sinkp, sinkn
-strap 6.3  8.3  {xsk1 even xsk2 even xsk3 odd xsk4 odd}
-strap 9.3  11.3 {xmcnp even xsk1 odd xsk4 even}
-strap 9.3  11.3 {xmcnn odd} $x_out
-strap 12.3 14.3 {xmcnn even xsk2 odd xsk3 even}
-strap 12.3 14.3 {xmcnp odd} -$x_out
-drop $x_vss 6.3 8.3
-drop $x_out 9.3 11.3
-drop -$x_out 12.3 14.3
+strap 20.0 22.0 {xsk1 even xsk2 even xsk3 odd xsk4 odd}
+strap 24.0 26.0 {xmcnp even xsk1 odd xsk4 even}
+strap 24.0 26.0 {xmcnn odd} $x_out
+strap 28.0 30.0 {xmcnn even xsk2 odd xsk3 even}
+strap 28.0 30.0 {xmcnp odd} -$x_out
+drop $x_vss 20.0 22.0
+drop $x_out 24.0 26.0
+drop -$x_out 28.0 30.0
 
 # Cascode row: folds, outputs
-strap 24.33 26.33 {xmcpp odd}
-strap 24.33 26.33 {xmcpn odd}
-strap 31.33 33.33 {xmcpp even} [expr {-$x_out - 0.5}]
-strap 31.33 33.33 {xmcpn even} [expr {$x_out + 0.5}]
+strap 90.0 92.0 {xmcpp odd} -$x_fold
+strap 90.0 92.0 {xmcpn odd} $x_fold
+strap 97.0 99.0 {xmcpp even} [expr {-$x_out - 0.5}]
+strap 97.0 99.0 {xmcpn even} [expr {$x_out + 0.5}]
 foreach side {-1 1} {
-    drop [expr {$side * $x_fold}] 24.33 26.33
-    drop [expr {$side * $x_out}] 31.33 33.33
+    drop [expr {$side * $x_fold}] 90.0 92.0
+    drop [expr {$side * $x_out}] 97.0 99.0
 }
 
 # Source row: vdd, foldp, foldn
-strap 48.83 50.83 {xsa1 even xsb1 even xsb2 even xsa2 even xsa3 even xsb3 even xsb4 even xsa4 even}
-strap 54.83 56.83 {xsa1 odd xsa2 odd xsa3 odd xsa4 odd}
-strap 60.83 62.83 {xsb1 odd xsb2 odd xsb3 odd xsb4 odd} \
+strap 158.0 160.0 {xsa1 even xsb1 even xsb2 even xsa2 even xsa3 even xsb3 even xsb4 even xsa4 even}
+strap 163.0 165.0 {xsa1 odd xsa2 odd xsa3 odd xsa4 odd}
+strap 168.0 170.0 {xsb1 odd xsb2 odd xsb3 odd xsb4 odd} \
     [list [lindex [columns xsa1 odd] 0] [lindex [columns xsa4 odd] end]]
-drop $x_vdd 48.83 50.83
-drop -$x_fold 54.83 56.83
-drop $x_fold 60.83 62.83
+drop $x_vdd 158.0 160.0
+drop -$x_fold 163.0 165.0
+drop $x_fold 168.0 170.0
 
 # Input row: vss, tail, folds
-strap 71.235 72.835 {xtl even xtr even}
-strap 73.735 75.335 {xtl odd xqa1 even xqb1 even xqb2 even xqa2 even xtr odd}
-strap 76.235 77.835 {xqa1 odd xqa2 odd}
-strap 78.735 80.335 {xqb1 odd xqb2 odd} \
-    [list [lindex [columns xqa1 odd] 0] [lindex [columns xqa2 odd] end]]
-drop $x_vss 71.235 72.835
-drop -$x_fold 76.235 77.835
-drop $x_fold 78.735 80.335
+strap 218.4 220.0 {xtl even xtr even}
+strap 221.0 222.6 {xtl odd xqa1 even xqb1 even xqb2 even xqa2 even xtr odd}
+strap 223.6 225.2 {xqa1 odd xqa2 odd} -$x_fold
+strap 226.2 227.8 {xqb1 odd xqb2 odd} [list [lindex [columns xqa1 odd] 0] $x_fold]
+drop $x_vss 218.4 220.0
+drop -$x_fold 223.6 225.2
+drop $x_fold 226.2 227.8
 
 # ----------------------------------------------------------------------------
 # Gates
 # ----------------------------------------------------------------------------
 
 # vcn over the NMOS cascodes
-gatebus xmcnp xmcnn top 18.2 19.0
-drop $x_vcn 18.2 19.0
+gatebus xmcnp xmcnn top 60.5 61.3
+drop $x_vcn 60.5 61.3
 
 # cmc under the sinks, out to the right edge
 set y [gatebar xsk1 xsk4 bottom]
@@ -337,12 +342,13 @@ set y_vbp [gatebar xsa1 xsa4 bottom]
 stack $x_vbp $y_vbp m3
 
 # vbn under the input row
-gatebus xtl xtr bottom 67.9 68.7
-drop $x_vbn 67.9 68.7
+gatebus xtl xtr bottom 196.8 197.6
+rect m2 [expr {$x_vbn - 0.4}] 196.8 [lindex $dev(xtl) 0] 197.6
+drop $x_vbn 196.8 197.6
 
 # Inputs over the quad
-gatebus xqa1 xqa2 top 82.6 83.4
-rect m2 [expr {$x_inn - 0.5}] 82.6 [expr {$x_inn + 0.5}] 84.0
+gatebus xqa1 xqa2 top 251.8 252.6
+rect m2 [expr {$x_inn - 0.5}] 251.8 [expr {$x_inn + 0.5}] 253.2
 set y_inp [gatebar xqb1 xqb2 top]
 stack $x_inp $y_inp m3
 
@@ -350,13 +356,13 @@ stack $x_inp $y_inp m3
 # Trunks
 # ----------------------------------------------------------------------------
 
-trunk -$x_out  1.2 12.3  $top
-trunk $x_out   1.2 9.3   $top
-trunk -$x_fold 1.2 24.33 77.835
-trunk $x_fold  1.2 24.33 80.335
-trunk $x_vbn   0.8 0     68.7
+trunk -$x_out  1.2 20.0  $top
+trunk $x_out   1.2 20.0  $top
+trunk -$x_fold 1.2 90.0  225.2
+trunk $x_fold  1.2 90.0  227.8
+trunk $x_vbn   0.8 0     197.6
 trunk $x_vbp   0.8 0     [expr {$y_vbp + 0.2}]
-trunk $x_vcn   0.8 0     19.0
+trunk $x_vcn   0.8 0     61.3
 trunk $x_vcp   0.8 0     [expr {$y_vcp + 0.2}]
 trunk $x_vdd   3.0 0     [expr {$r2t + 0.2}]
 trunk $x_vss   3.0 0     [expr {$r1t + 0.2}]
@@ -366,11 +372,11 @@ trunk $x_inp   0.8 [expr {$y_inp - 0.2}] $top
 # Inner net names
 # ----------------------------------------------------------------------------
 
-netlabel tail  [lindex [columns xqb1 even] 0] 73.285
-netlabel foldp [lindex [columns xqa1 odd] 0]  75.785
-netlabel foldn [lindex [columns xqb1 odd] 0]  78.285
-netlabel sinkp [lindex [columns xsk1 odd] 0]  8.8
-netlabel sinkn [lindex [columns xsk2 odd] 0]  11.8
+netlabel tail  [lindex [columns xqb1 even] 0] 220.55
+netlabel foldp [lindex [columns xqa1 odd] 0]  223.15
+netlabel foldn [lindex [columns xqb1 odd] 0]  225.75
+netlabel sinkp [lindex [columns xsk1 odd] 0]  23.5
+netlabel sinkn [lindex [columns xsk2 odd] 0]  27.5
 
 # ----------------------------------------------------------------------------
 # Ports
