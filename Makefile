@@ -8,6 +8,12 @@ IVERILOG   ?= iverilog
 VVP        ?= vvp
 
 SIGNOFF    ?= signoff
+
+# One thread a process: NumPy's threads only spin beside the parallel runs
+export OMP_NUM_THREADS      := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS      := 1
+
 JOBS       ?= 4
 CONFIG     := signoff/hokan_mash.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +27,7 @@ DRAWN      := ota_fc cmfb_sc int1
 LOGIC_DIR  := $(or $(SIGNOFF_DIR),build/logic)
 RTL        := rtl/mash_cancel.sv
 
-.PHONY: typ corners benches drawn crossings sine trim layout extract layout-plot test \
+.PHONY: typ corners benches drawn crossings leak sine sine-record trim layout extract layout-plot test \
         logic-bench logic-reset logic-flow datasheet pytest
 
 # ----------------------------------------------------------------------------
@@ -65,25 +71,46 @@ crossings:
 	  --samples 0 -j $(JOBS) > runs/crossings.txt 2>&1; \
 	  status=$$?; cat runs/crossings.txt; exit $$status
 
+# The first integrator's own leak at held levels of +-0.2, 0.4 and 0.6 V,
+# at every corner, recorded with any misses.
+leak:
+	mkdir -p runs
+	$(SIGNOFF) sim runs/leak.toml int1_leak -j $(JOBS) > runs/leak.txt 2>&1; \
+	  status=$$?; cat runs/leak.txt; exit $$status
+
 # The whole modulator under a -6 dBFS sine, 4096 cycles, on the drawn first
 # integrator. The two corners run side by side on one thread each, each
 # timed, and the record keeps any misses before the exit status is passed on.
+# The spectrum plot of the datasheet is drawn from the same records.
 SINE_CORNERS := tt_1v8_27c ss_1v7_105c
 
 sine:
 	mkdir -p runs build/sine
-	status=0; \
 	for corner in $(SINE_CORNERS); do \
 	  ( /usr/bin/time -f "$$corner cpu_s = %U" $(SIGNOFF) sim runs/sine.toml modulator_sine \
 	      --corner $$corner -j 1 --out build/signoff/sine_$$corner \
 	      > build/sine/$$corner.txt 2>&1; echo $$? > build/sine/$$corner.status ) & \
 	done; \
-	wait; \
-	( echo "# modulator_sine, whole modulator under a -6 dBFS sine, extracted int1, $$(date -u +%F)"; \
-	  echo "# $(SIGNOFF) sim runs/sine.toml modulator_sine --corner CORNER, one thread, CPU time from /usr/bin/time"; \
-	  for corner in $(SINE_CORNERS); do cat build/sine/$$corner.txt; done ) > runs/sine.txt; \
-	for corner in $(SINE_CORNERS); do test "$$(cat build/sine/$$corner.status)" = 0 || status=1; done; \
-	cat runs/sine.txt; exit $$status
+	wait
+	$(MAKE) -s sine-record
+
+# The record and the plot of the last make sine
+SINE_RUN = build/signoff/sine_$(1)/spec/modulator_sine/$(1)
+
+sine-record:
+	( echo "# modulator_sine, whole modulator under a -6 dBFS sine, extracted int1"; \
+	  echo "# signoff sim runs/sine.toml modulator_sine --corner CORNER, one thread, CPU time from /usr/bin/time"; \
+	  for corner in $(SINE_CORNERS); do \
+	    echo "[$$corner]"; \
+	    echo "date = $$(date -u -r build/sine/$$corner.status +%Y%m%d)"; \
+	    echo "status = $$(cat build/sine/$$corner.status)"; \
+	    cat build/signoff/sine_$$corner/spec/modulator_sine/$$corner/post.log; \
+	    grep "cpu_s = " build/sine/$$corner.txt | sed "s/^$$corner //"; \
+	  done ) > runs/sine.txt
+	cat runs/sine.txt
+	for corner in $(SINE_CORNERS); do test "$$(cat build/sine/$$corner.status)" = 0 || exit 1; done
+	$(PYTHON) bench/sine_plot.py doc/sine_spectrum.png \
+	  $(foreach corner,$(SINE_CORNERS),$(corner)=$(call SINE_RUN,$(corner)))
 
 # The trim search on the model at one corner of the locked file: block fits
 # on transistors, a 262,144-cycle model record and the least-noise code.
@@ -127,7 +154,7 @@ layout:
 $(LAYOUT_DIR)/int1.gds: $(wildcard layout/*.tcl)
 	$(MAKE) layout
 
-typ corners benches drawn crossings sine: $(LAYOUT_DIR)/int1.gds
+typ corners benches drawn crossings leak sine: $(LAYOUT_DIR)/int1.gds
 
 extract: layout
 	$(SIGNOFF) extract signoff/int1.toml

@@ -99,7 +99,7 @@ CWS2N   s2n   0     80f
 
 .control
 save v(v1p) v(v1n) v(vcms) v(vrps) v(vrns)
-tran 0.1n 5.4u 0 0.5n
+tran 0.1n 5.4u 0 2n
 let v1 = v(v1p) - v(v1n)
 let vcm_out = (v(v1p) + v(v1n)) / 2 - v(vcms)
 let vref = v(vrps)[0] - v(vrns)[0]

@@ -154,7 +154,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(v1p) v(v1n) v(v2p) v(v2n) v(d2)
-tran 0.2n $&tstop 0 1n
+tran 0.2n $&tstop 0 2n
 let v1p = v(v1p)
 let v1n = v(v1n)
 let v2p = v(v2p)

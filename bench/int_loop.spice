@@ -113,17 +113,19 @@ foreach phase 2 1 0
 
   * Output common mode at vcm, by the cmc level
   * The level sits within a few mV of vbn, so a sweep of 30 mV about vbn
-  * finds it. A miss fails the measure and so the run.
+  * finds it. A miss fails the measure and so the run. Each point of the
+  * sweep needs gmin stepping, so the step is 3 mV, which moves the margins
+  * by about 0.3 degrees from a 1.5 mV step.
   op
   let set1_lo = v(vbn1a) - 0.015
   let set1_hi = v(vbn1a) + 0.015
-  dc VSET1 $&set1_lo $&set1_hi 0.0015
+  dc VSET1 $&set1_lo $&set1_hi 0.003
   let cm1 = (v(o1pa) + v(o1na)) / 2 - v(vcm1a)
   meas dc set1_v when cm1=0
   alter VSET1 dc = $&set1_v
   let set2_lo = v(vbn2a)[0] - 0.015
   let set2_hi = v(vbn2a)[0] + 0.015
-  dc VSET2 $&set2_lo $&set2_hi 0.0015
+  dc VSET2 $&set2_lo $&set2_hi 0.003
   let cm2 = (v(o2pa) + v(o2na)) / 2 - v(vcm2a)
   meas dc set2_v when cm2=0
   alter VSET2 dc = $&set2_v

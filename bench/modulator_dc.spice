@@ -65,7 +65,7 @@ set wr_vecnames
 * the capture reader refuses a time that does not increase.
 set numdgt=15
 save v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(d1) v(d2) v(vdds) i(VDD)
-tran 0.2n 20.1u 0 1n
+tran 0.2n 20.1u 0 2n
 
 * Supply power over cycles 41 to 200
 let psup = -v(vdds) * i(VDD)

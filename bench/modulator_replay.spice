@@ -63,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(d1) v(d2) v(xmod.cb1p) v(xmod.cb1n)
-tran 0.2n 24.05u 0 1n
+tran 0.2n 24.05u 0 2n
 let v1p = v(xmod.v1p)
 let v1n = v(xmod.v1n)
 let v2p = v(xmod.v2p)

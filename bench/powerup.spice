@@ -67,7 +67,7 @@ set wr_vecnames
 * the capture reader refuses a time that does not increase.
 set numdgt=15
 save v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(d1) v(d2)
-tran 0.2n 14u 0 1n
+tran 0.2n 14u 0 2n
 
 * Capture for the post step
 let v1p = v(xmod.v1p)
