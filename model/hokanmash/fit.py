@@ -153,3 +153,43 @@ def rms_error_pct_fs(model, measured, vref=VREF):
     if not (np.isfinite(model).all() and np.isfinite(measured).all()):
         raise ValueError("model or measured holds non-finite values")
     return 100.0 * math.sqrt(float(np.mean((model - measured) ** 2))) / vref
+
+
+# ----------------------------------------------------------------------------
+# Leak at held levels
+# ----------------------------------------------------------------------------
+
+def leak_between_levels(v1, summing, output, upper, lower, cap_ratio):
+    """Leak 1 - p of an integrator held at +V (upper) and -V (lower).
+
+    v1 is the held output of each cycle, summing and output the summing
+    node and output at the end of each integrating phase. Within a held
+    segment v1 moves by -(1 - p) v + c a cycle, so the pair of segments
+    gives 1 - p with the offset c taken out. The same pair gives the OTA's
+    gain A from the summing node, and with it the leak cap_ratio / A that
+    the OTA alone would cause.
+    """
+    records = _arrays("v1", v1=v1, summing=summing, output=output)
+    v1 = records["v1"]
+
+    def held(part):
+        indices = np.arange(len(v1))[part]
+        if len(indices) < 3 or indices[0] < 1:
+            raise ValueError(f"segment {part} holds too few cycles")
+        return indices
+
+    top, bottom = held(upper), held(lower)
+    step = {name: float(np.mean(v1[part] - v1[part - 1])) for name, part in
+            (("top", top), ("bottom", bottom))}
+    level = {name: float(np.mean(v1[part - 1])) for name, part in
+             (("top", top), ("bottom", bottom))}
+    swing = level["top"] - level["bottom"]
+    if swing <= 0:
+        raise ValueError(f"the upper segment sits at {level['top']:.4f} V, "
+                         f"not above the lower at {level['bottom']:.4f} V")
+    output_swing = float(np.mean(records["output"][top]) - np.mean(records["output"][bottom]))
+    summing_swing = float(np.mean(records["summing"][top])
+                          - np.mean(records["summing"][bottom]))
+    return {"level": swing / 2,
+            "leak": (step["bottom"] - step["top"]) / swing,
+            "leak_gain": -cap_ratio * summing_swing / output_swing}
