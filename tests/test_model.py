@@ -3,17 +3,21 @@
 # ============================================================================
 
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hokanmash.blocks import (FIT_CYCLES, FIT_WARM, NOISE_NAMES, check_fit, fit_stimulus,
-                              held_times, parse_figures, state_noise, stimulus_text)
+                              held_times, parse_figures, sampled_ktc, state_noise,
+                              stimulus_text)
 from hokanmash.cancel import cancel
-from hokanmash.fit import (fit_stage1, fit_stage2, replay_stage1, replay_stage2,
-                           rms_error_pct_fs, OFFSET_BUDGET, GAIN_BUDGET, POLE_BUDGET)
+from hokanmash.fit import (fit_stage1, fit_stage2, leak_between_levels, replay_stage1,
+                           replay_stage2, rms_error_pct_fs, OFFSET_BUDGET, GAIN_BUDGET, POLE_BUDGET)
 from hokanmash.modulator import Stage1, Stage2, run, sine
-from hokanmash.spectrum import analyse, band_edge_bin, harmonic_dbc, inband_noise, sndr_db
+from hokanmash.spectrum import (analyse, band_edge_bin, fitted_bins, harmonic_dbc,
+                                inband_noise, sndr_db)
 from hokanmash.trim import (MIN_CYCLES, least_noise_code, noise_by_code, read_capture,
                             trim, write_capture)
 
@@ -57,15 +61,36 @@ def test_inband_noise_is_a_64th_of_flat_noise():
 
 def test_harmonics_are_distortion_not_noise():
     length = 16384
-    record = (sine(length, 21, 0.5) + sine(length, 42, 0.005)
-              + flat_noise(length, 1e-8, 5))
+    n = np.arange(length)
+    tone = 21.37
+    record = (0.5 * np.sin(2 * np.pi * tone * n / length + 0.4)
+              + 0.005 * np.sin(2 * np.pi * 2 * tone * n / length + 1.1)
+              + 1e-4 * np.random.default_rng(5).standard_normal(length))
     result = analyse(record)
-    assert result["tone_bin"] == 21
+    assert result["tone_bin"] == pytest.approx(tone, abs=1e-4)
     assert harmonic_dbc(result, 2) == (pytest.approx(-40, abs=0.1), False)
     level, bound = harmonic_dbc(result, 3)
     assert bound and level < -60
     assert result["noise"] == pytest.approx(1e-8 / 64, rel=0.05)
     assert result["sndr_db"] == pytest.approx(40, abs=0.1)
+
+
+def test_inband_noise_does_not_depend_on_where_the_tone_falls():
+    # One noise record under tones on and off the grid: the estimates agree
+    # with each other far more closely than with the variance, whose own
+    # scatter over 508 bins is about 5%.
+    length = 65536
+    n = np.arange(length)
+    noise = 2e-3 * np.random.default_rng(9).standard_normal(length)
+    expected = (2e-3) ** 2 / 64
+    estimates = [inband_noise(0.5 * np.sin(2 * np.pi * tone * n / length + 0.7) + noise)
+                 for tone in (311.0, 311.5, 311.27, 97.83)]
+    assert max(estimates) / min(estimates) < 1.01
+    assert estimates[0] == pytest.approx(expected, rel=0.15)
+
+
+def test_fit_takes_eleven_sixths_of_a_bin():
+    assert fitted_bins(4096) == pytest.approx(11 / 6, rel=1e-3)
 
 
 def test_band_edge_needs_whole_bands():
@@ -200,6 +225,45 @@ def test_replay_error_refuses_mismatched_records():
         rms_error_pct_fs([np.inf] * 3, [0.0] * 3)
 
 
+def decaying_levels(leak, offset, gain, levels=(0.4, -0.4), cycles=40):
+    """Held output, summing node and output of an integrator at each level."""
+    v1, summing = [], []
+    for level in levels:
+        v = level
+        for _ in range(cycles):
+            v1.append(v)
+            summing.append(-v / gain)
+            v = (1 - leak) * v + offset
+    return np.array(v1), np.array(summing), np.array(v1)
+
+
+def test_leak_between_levels_known_answer():
+    v1, summing, output = decaying_levels(200e-6, 3e-6, 5000.0)
+    result = leak_between_levels(v1, summing, output, slice(1, 40), slice(41, 80), 0.5)
+    assert result["leak"] == pytest.approx(200e-6, rel=0.01)
+    assert result["leak_gain"] == pytest.approx(0.5 / 5000.0, rel=0.01)
+    assert result["level"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_leak_between_levels_sign_and_order():
+    v1, summing, output = decaying_levels(-100e-6, 0.0, 5000.0)
+    result = leak_between_levels(v1, summing, output, slice(1, 40), slice(41, 80), 0.5)
+    assert result["leak"] == pytest.approx(-100e-6, rel=0.01)
+    with pytest.raises(ValueError, match="not above"):
+        leak_between_levels(v1, summing, output, slice(41, 80), slice(1, 40), 0.5)
+
+
+def test_leak_between_levels_refuses_bad_records():
+    v1, summing, output = decaying_levels(200e-6, 0.0, 5000.0)
+    with pytest.raises(ValueError):
+        leak_between_levels(v1, summing[:-1], output, slice(1, 40), slice(41, 80), 0.5)
+    v1[5] = np.nan
+    with pytest.raises(ValueError):
+        leak_between_levels(v1, summing, output, slice(1, 40), slice(41, 80), 0.5)
+    with pytest.raises(ValueError, match="too few"):
+        leak_between_levels(summing, summing, output, slice(0, 2), slice(41, 80), 0.5)
+
+
 # ----------------------------------------------------------------------------
 # Trim
 # ----------------------------------------------------------------------------
@@ -216,6 +280,40 @@ def test_trim_returns_the_code_of_known_leakage(leaky_capture):
     code, noise = trim(*leaky_capture)
     assert code == 6
     assert noise[6] < noise[5] and noise[6] < noise[7]
+
+
+def off_bin_capture(leak, tone_bin, phase, seed=7):
+    """A model capture of known leak under a -6 dBFS tone off the bin grid."""
+    n = np.arange(MIN_CYCLES)
+    x = 0.4 * np.sin(2 * np.pi * tone_bin * n / MIN_CYCLES + phase)
+    result = run(x, Stage1(pole=1 - leak / 4096, noise=100e-6), seed=seed)
+    return result["d1"], result["d2"]
+
+
+# Leak in 1/4096, tone in bins of the 262,144-cycle record, phase in radians
+OFF_BIN_CASES = [(3, 97.71, 0.3), (7, 523.3, 1.9), (12, 1111.5, 4.0), (3, 1440.56, 0.0),
+                 (7, 1901.25, 2.7), (12, 250.83, 5.5), (7, 1717.07, 1.2), (3, 777.77, 3.3)]
+
+
+@pytest.mark.parametrize("leak, tone_bin, phase", OFF_BIN_CASES)
+def test_trim_returns_the_code_of_known_leakage_off_the_bin_grid(leak, tone_bin, phase):
+    code, _ = trim(*off_bin_capture(leak, tone_bin, phase))
+    assert code == leak
+
+
+def test_trim_keeps_to_the_leak_when_the_tone_leaves_the_bin_grid():
+    # A leak of 4.6/4096 lies between codes 4 and 5, whose noise differs by
+    # less than the record's scatter, so either is right.
+    for tone_bin in (1440, 1440.56):
+        code, _ = trim(*off_bin_capture(4.6, tone_bin, 0.0, seed=11))
+        assert code in (4, 5)
+
+
+def test_trim_refuses_a_weak_tone():
+    n = np.arange(MIN_CYCLES)
+    weak = run(0.02 * np.sin(2 * np.pi * 523.3 * n / MIN_CYCLES), Stage1(noise=1e-5), seed=3)
+    with pytest.raises(ValueError, match="dBFS"):
+        trim(weak["d1"], weak["d2"])
 
 
 def test_trim_ties_break_to_the_lower_code_in_either_order():
@@ -281,20 +379,49 @@ def noise_log(**values):
 
 
 def test_state_noise_adds_phases_in_power():
-    figures = parse_figures(noise_log(**{"noise_p1 stage1 total": 30e-6,
+    figures = parse_figures(noise_log(**{"noise_p1 stage1 total": 60e-6,
                                          "noise_p2 stage1 total": 40e-6,
                                          "noise_p2 stage1 band": 1e-6}), NOISE_NAMES)
-    assert state_noise(figures, 1) == pytest.approx(math.sqrt(30e-6 ** 2 + 40e-6 ** 2
-                                                              + 64 * 1e-6 ** 2))
+    assert state_noise(figures, 1, 27) == pytest.approx(math.sqrt(60e-6 ** 2 + 40e-6 ** 2
+                                                                  + 64 * 1e-6 ** 2))
+
+
+def test_sampled_ktc_of_each_stage():
+    # 0.5 sqrt(2kT / 1 pF) at 27 C, and sqrt(kT / 1 pF) for the 2 pF island
+    assert sampled_ktc(1, 27) == pytest.approx(45.52e-6, rel=1e-3)
+    assert sampled_ktc(2, 27) == pytest.approx(64.37e-6, rel=1e-3)
+    assert sampled_ktc(1, 105) / sampled_ktc(1, -40) == pytest.approx(
+        math.sqrt(378.15 / 233.15))
+
+
+def test_state_noise_takes_p1_at_no_less_than_ktc():
+    figures = parse_figures(noise_log(**{"noise_p1 stage1 total": 39.2e-6,
+                                         "noise_p2 stage1 total": 0.0,
+                                         "noise_p2 stage1 band": 0.0}), NOISE_NAMES)
+    assert state_noise(figures, 1, 27) == pytest.approx(sampled_ktc(1, 27))
+    assert state_noise(figures, 1, 27) > 39.2e-6 * 1.1
 
 
 def test_state_noise_keeps_in_band_flicker_power():
     figures = parse_figures(noise_log(**{"noise_p1 stage1 total": 0.0,
                                          "noise_p2 stage1 total": 80e-6,
                                          "noise_p2 stage1 band": 20e-6}), NOISE_NAMES)
-    sigma = state_noise(figures, 1)
+    sigma = state_noise(figures, 1, 27)
     # The folded share of the total and the band's own power, in the band
-    assert sigma ** 2 / 64 == pytest.approx(80e-6 ** 2 / 64 + 20e-6 ** 2)
+    p1 = sampled_ktc(1, 27) ** 2
+    assert sigma ** 2 / 64 == pytest.approx((p1 + 80e-6 ** 2) / 64 + 20e-6 ** 2)
+
+
+def test_noise_integration_reads_ktc_of_a_known_circuit(tmp_path):
+    # The span and density of the noise deck's analysis, on 1 kohm and 1 pF
+    deck = (Path(__file__).parent / "cases" / "ktc_noise.spice").read_text()
+    (tmp_path / "ktc_noise.spice").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "ktc_noise.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60).stdout
+    values = [float(line.split("=")[1]) for line in output.splitlines()
+              if line.strip().startswith("onoise_total")]
+    assert len(values) == 1
+    assert values[0] == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12), rel=0.01)
 
 
 def test_noise_figures_refuse_missing_and_garbled_lines():
