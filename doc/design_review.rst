@@ -236,3 +236,73 @@ found in the first crossing runs outside the project.
      - ``ota_dc`` at every corner and crossing; ``int_loop`` and
        ``int1_step`` for the stability and speed that the change costs.
 
+
+4 Findings on the model, trim and flow
+======================================
+
+The landed model, fits, trim procedure, logic flow and drawn first
+integrator were read, and ``model_sndr``, ``model_replay`` and the flow were
+run once each. The table gives each finding with its failing case, its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The trim left out three Hann bins around the tone, so a tone off the
+       bin grid leaked about -47 dBc into the band and the leakage moved
+       with the code. With a leak of 4.6/4096 the model returned code 4
+       with the tone on bin 1440 of 262,144 cycles and another code at bin
+       1440.56, and over ten random leaks and tones half the codes were
+       wrong, by up to 5.
+     - Serious
+     - The tone is taken out by a four-parameter sine fit weighted by the
+       Hann window, and the noise is read on the residual (design failures,
+       section 7.15). The SNDR of ``model_sndr``, ``make sine`` and the
+       datasheet uses the same measurement.
+     - Eight cases of known leak with tones off the grid and the failing
+       case of this finding in ``tests/test_model.py``; ``model_sndr`` with
+       a tone at bin 523.37 (row sndr_trimmed).
+   * - t2
+     - The fitted leak was about a quarter of Cs/(Cf A0) from the balance
+       gain that ``ota_dc`` reads, and the README put it down to the gain
+       falling with swing, which can only raise the leak.
+     - Minor
+     - ``int1_leak`` reads the first integrator's own leak and its
+       summing node at held levels. The fit agrees with the integrator's
+       own decay; the OTA's gain in place is 7 dB above its DC gain, and
+       part of the summing-node error is returned by an element not found
+       (design failures, section 7.16). README and datasheet give the leak
+       at each corner as the fit and the probe read it.
+     - ``make leak``, recorded in ``runs/leak.txt``, outside CI.
+   * - t3
+     - The in-band probe of the noise deck read (Cs + Cp)/Cf times the
+       OTA's noise where the integrator keeps Cs/Cf of it, about four times
+       high in power, and the p1 probe read 39.2 uV against 45.5 uV of kT/C.
+     - Minor (erred safe)
+     - Both phases are probed on the sampling and DAC capacitors, and the p1
+       charge is taken at no less than kT C, because the kit's switch noise
+       reads 17% low in power (design failures, section 7.17).
+     - Known answers of kT/C through the noise deck's analysis and of the
+       sampled charge in ``tests/test_model.py``.
+   * - t4
+     - The datasheet generator (1,447 lines) judged every row again from
+       ``values.csv`` with its own limit check.
+     - Minor
+     - A short generator takes each row's status and worst figure from
+       signoff's report, and the source of each figure from the cells that
+       the bench's runs simulated.
+     - ``tests/test_datasheet.py``; ``make datasheet``.
+   * - t5
+     - The README's table of results said that the model and flow rows were
+       not built, although CI met them.
+     - Minor
+     - The README's table is filled from the last whole sign-off run, each
+       figure marked model, schematic or extracted, with its run.
+     - README, section 2.

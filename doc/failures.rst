@@ -9,7 +9,8 @@ hokan-mash design failures
 Each entry gives what failed, its cause and the fix. Those of sections 1 to
 5 were met on the schematic, while the first cut was built or while the
 corners were closed. Those of section 6 were met while the first integrator
-was drawn and extracted.
+was drawn, extracted and redrawn, and those of section 7 on the model, the
+trim and the logic flow.
 
 1 Bias
 ======
@@ -248,6 +249,46 @@ was drawn and extracted.
    there (``signoff run signoff/int1.toml``) and moves the hold and gap
    margins at ff_1v9_m40c from 51.1 to 49.8 degrees.
 
+6.7 Every bench twice as slow on the extraction
+   The first drawn OTA had fingers of 10 to 20 um, and Magic extracts each
+   finger as a device of its own: 206 in ota_fc and 256 in int1, against 13
+   and 45 devices in their schematics. ``modulator_dc`` at tt_1v8_27c took
+   377 s on the extraction against 179 s on the schematic, and a whole CI
+   run took 217 CPU-minutes. A 21-cycle run of the same deck with the
+   parallel fingers merged in the extracted netlist took 12 s against 35 s,
+   so the device count, not the extracted capacitance, set the time. The
+   OTA is redrawn with fingers of 40 to 60 um, 54 devices in all, with the
+   same matching patterns, and ``modulator_dc`` at tt_1v8_27c takes 168 s
+   (``signoff sim``). The gates are bias or slow inputs, and a 60 um poly
+   finger adds under 1 kohm at its contacted end.
+
+6.8 Output common mode 6 mV low after the redraw
+   On the redrawn OTA the output common mode at cycle 40 of
+   ``modulator_dc`` sat at -6.1 and -5.9 mV at tt_1v8_27c (``signoff sim``),
+   past the bench's 5 mV check. The kit's models give a current density
+   that falls by about 2% from 24 to 60 um fingers at the same gate voltage
+   (a one-device deck at tt), so the 60 um folding sources no longer
+   matched the bias cell's 24 um fingers, and the sinks were left carrying
+   the difference. The mirror references of the bias cell became single
+   fingers of 20 to 48 um, which brought the common mode to -2.1 and
+   -2.9 mV, and the sinks became exactly half the tail in fingers of the
+   tail's 50 um, which centres it within -1.3 to +0.7 mV over the corners
+   (``modulator_dc``, ``signoff run``). With sinks of 102 um
+   ``powerup_common_mode_ripple`` had read 5.34 mV at ss_1v7_m40c; with
+   100 um it reads 4.29 mV there (``signoff sim``).
+
+6.9 Common mode over its check at the fast, hot, low-supply crossing
+   Open. In ``make crossings`` on the redrawn OTA, ``modulator_dc`` at
+   ff_1v7_105c read the first integrator's output common mode 5.24 mV above
+   vcm at the end of p2 of cycle 40, against the bench's 5 mV check, and
+   gave no figures (``runs/crossings.txt``). The CMFB leaves a step of
+   common mode between the phases that grows with temperature, from
+   -2.9 mV at ss_1v7_m40c to +6.4 mV at ff_1v7_105c (end of p2 less end of
+   p1, mean over cycles 60 to 200). The sinks set where that span sits:
+   102 um put the power-up ripple at ss_1v7_m40c at 5.34 mV, over its row,
+   and 100 um puts it at 4.29 mV and this crossing at 5.24 mV, so the span
+   itself must shrink, in the CMFB.
+
 7 Model, trim and logic flow
 ============================
 
@@ -352,3 +393,50 @@ was drawn and extracted.
    residual fell to 13 uV. The first stage now has a DAC gain as the second
    already had, and a refit of the same recorded captures gave 0.30% at
    ff_1v9_m40c and 0.13% at ss_1v7_m40c.
+
+7.15 Trim fooled by a tone off the bin grid
+   The trim left out three Hann bins on each side of the tone. A tone off
+   the bin grid, as on a tester, leaks about -47 dBc into the band through
+   the window's sidelobes, 25 dB above the noise, and the leakage moves
+   with the code: with a leak of 4.6/4096 and a -6 dBFS tone at bin
+   1440.56 of 262,144 cycles the model returned code 2, against code 4 at
+   bin 1440. The trim now takes the tone out by a four-parameter sine fit,
+   weighted by the same Hann window through which the residual is read, so
+   the noise no longer depends on where the tone falls. Known leaks of 3, 7
+   and 12/4096 under eight tones off the grid at several frequencies and
+   phases return their code (``tests/test_model.py``), and ``model_sndr``
+   runs a tone at bin 523.37.
+
+7.16 Leak a quarter of Cs/(Cf A0)
+   The fitted leak was about a quarter of Cs/(Cf A0) from the balance gain
+   that ``ota_dc`` reads (45 against 175 ppm at tt_1v8_27c). The README had
+   put this down to the gain falling with swing, which can only raise the
+   leak. ``int1_leak`` (``make leak``, ``runs/leak.txt``) holds the first
+   integrator at +-0.2, 0.4 and 0.6 V with the DAC taking back what the
+   input brings, and reads its own decay and its summing node. At
+   tt_1v8_27c on the redrawn OTA the integrator decays by 39 to 46 ppm a
+   cycle, as the fit reads, while the summing-node error at the end of p2
+   (84 to 89 ppm of Cs/Cf times the output) puts the OTA's gain in place at
+   75 dB, 7 dB above its DC gain, because that error is still rising when p2
+   ends. The decay is about half of what that error alone would carry away
+   at tt_1v8_27c, equal to it at ss_1v7_m40c and near zero at ff_1v9_m40c.
+   Tighter tolerances (reltol 1e-5), Gear integration and the schematic in
+   place of the extraction leave this within a few ppm, so it is neither a
+   numerical nor an extraction artefact, but the element that returns the
+   rest of the charge was not found. The trim meets the leak as the part
+   shows it, from the part's own capture.
+
+7.17 Noise probes counting the wrong charge
+   The in-band probe of ``int_noise`` read the charge on Cf, which holds
+   (Cs + Cp)/Cf times the OTA's noise, while the integrator keeps Cs/Cf of
+   it each cycle, so the OTA's flicker noise counted about four times high
+   in power. Both phases are now probed on the charge of the sampling and
+   DAC capacitors, which is what moves into the integrator. The p1 probe
+   read 39.2 uV at tt_1v8_27c against 45.5 uV for 0.5 sqrt(2kT/1 pF): a
+   deck of 1 pF through a kit NMOS switch reads 58.8 uV against 64.4 uV for
+   kT/C, so the kit's channel noise in triode is about 17% low in power,
+   while the same deck with a resistor reads kT/C exactly
+   (``tests/cases/ktc_noise.spice``). The p1 charge is now taken at no less
+   than kT C at the corner's temperature, and the p2 charge, whose switch
+   share reads low by the same amount, is kept as the probe reads it.
+   ``noise1`` at tt_1v8_27c fell from 124 to 74 uV.

@@ -28,7 +28,7 @@ cells are judged by `signoff`, and the parents are included by the benches.
 
 | Cell | Contents |
 |---|---|
-| `ota_fc` | folded cascode, nfet_01v8_lvt input pair, PMOS folding sources, NMOS sinks under CMFB control, 1.06 pF output compensation a side |
+| `ota_fc` | folded cascode, nfet_01v8_lvt input pair, PMOS folding sources, NMOS sinks under CMFB control, 1.06 pF output compensation a side, drawn in 40 to 60 um fingers |
 | `cmfb_sc` | switched-capacitor CMFB, Cc = 0.1 pF and Cr = 26 fF, transmission gates, its own clock inverters |
 | `comparator` | StrongARM latch, buffer inverters, NAND SR latch, strobe inverter on p2d |
 | `bias` | beta multiplier with res_high_po and start-up, cascode bias legs |
@@ -39,74 +39,85 @@ cells are judged by `signoff`, and the parents are included by the benches.
 
 ## 2 Results
 
-The figures below come from `signoff sim` runs of each bench on 2026-12-22
-at the four corners of the locked limits file. The first integrator and its
-OTA and CMFB are drawn (section 5), and every bench that holds them
+The figures below come from a whole `signoff run` of each configuration on
+2026-12-22, the run that `make test` makes in CI. The first integrator and
+its OTA and CMFB are drawn (section 5), and every bench that holds them
 simulates their extraction by Magic, capacitance only, int2 included. The
 bias, the switches and the comparators are still schematics with junction
 areas and estimated wire loads. The source column says extracted where the
-bench holds the drawn cells, and schematic where it holds none of them.
+bench holds the drawn cells, schematic where it holds none of them, and
+model where the figure comes from the model fitted on the extraction.
 
-The table gives each row of the specification that has a bench, its limit,
-and the worst figure over the four corners (tt_1v8_27c, ss_1v7_105c,
-ss_1v7_m40c, ff_1v9_m40c) with the corner where it falls. The run that made
-each figure is named in the last column: `make drawn` is recorded in
-`runs/drawn.txt`, `make corners` in `runs/corners.txt`, and `make benches`
-in `runs/benches.txt`. The two rows of the drawn first integrator are also
-held by its own configuration, `signoff/int1.toml`, where the same
-extraction gives the same figures.
+The table gives each row of the specification, its limit, and the worst
+figure over the four corners (tt_1v8_27c, ss_1v7_105c, ss_1v7_m40c,
+ff_1v9_m40c) with the corner where signoff found it. The change column gives
+the figure of the earlier drawing of the OTA, in 10 to 20 um fingers
+(design failures 6.7), where the row's figure moved.
 
-| Row | Limit | Worst figure | Where | Source and run |
-|---|---|---|---|---|
-| ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 63.9 dB | ss_1v7_105c | extracted int1, `ota_dc`, `make drawn` and `make corners` |
-| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 38.4 ns | ss_1v7_m40c | extracted int1, `int1_step`, `make drawn` and `make benches` |
-| int_phase_margin, p2 | >= 60 deg | 65.1 deg | ff_1v9_m40c | extracted OTA and CMFB, `int_loop`, `make benches` |
-| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.9 deg | ss_1v7_m40c | extracted OTA and CMFB, `cmfb_loop`, `make benches` |
-| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.28 us | ss_1v7_m40c, 1 us | extracted OTA as load, `bias_start`, `make benches` |
-| dc_error_typical | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted int1 and int2's OTA and CMFB, `modulator_dc`, `make corners` |
-| dc_error | <= 1 %FS | 0.063 %FS | tt_1v8_27c, ff_1v9_m40c | extracted, `modulator_dc`, `make corners` |
-| dc_error_mismatch, 5 samples | <= 1 %FS | 0.28 %FS | tt_1v8_27c | extracted, `modulator_dc`, `make corners` |
-| power | <= 3 mW | 1.60 mW | tt_1v8_27c | extracted, `modulator_dc`, `make corners` |
-| logic_bench | 0 failures | 0 of 10,721 cycles | | RTL, `logic_bench`, `make benches` |
-| logic_reset | 0 unknown | 0 | | RTL, `logic_reset`, `make benches` |
-| sndr_trimmed, sndr_untrimmed, model_agreement | | not built | | |
-| logic_routing, logic_setup, logic_hold | | not built | | |
+| Row | Limit | Worst figure | Where | Source | Earlier drawing |
+|---|---|---|---|---|---|
+| ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 64.1 dB | ss_1v7_105c | extracted int1 | 63.9 dB |
+| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 37.2 ns | ss_1v7_m40c | extracted int1 | 38.4 ns |
+| int_phase_margin, p2 | >= 60 deg | 65.5 deg | ff_1v9_m40c | extracted OTA and CMFB | 65.1 deg |
+| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.7 deg | ss_1v7_m40c | extracted OTA and CMFB | 88.9 deg |
+| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.23 us | ss_1v7_m40c, 1 us | extracted OTA as load | 1.28 us |
+| dc_error_typical | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted | |
+| dc_error | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted | |
+| dc_error_mismatch, 5 samples | <= 1 %FS | 0.16 %FS | tt_1v8_27c | extracted | 0.28 %FS |
+| power | <= 3 mW | 1.59 mW | tt_1v8_27c | extracted | 1.60 mW |
+| sndr_trimmed | >= 68 dB | 72.57 dB | tt_1v8_27c | model | 72.05 dB |
+| sndr_trimmed_stretch (printed) | >= 74 dB | 72.57 dB, missed | tt_1v8_27c | model | |
+| sndr_untrimmed (printed) | | 72.57 dB | tt_1v8_27c | model | |
+| model_agreement | <= 1 %FS | 0.33 %FS | ff_1v9_m40c | model against extracted | 0.30 %FS |
+| logic_bench | 0 failures | 0 | | RTL | |
+| logic_reset | 0 unknown | 0 | | RTL | |
+| logic_routing | 0 | 0 | | routed logic | |
+| logic_setup | >= 0 ns | 46.9 ns | | routed logic | |
+| logic_hold | >= 0 ns | 0.107 ns | | routed logic | |
 
 Every DC error is a whole number of steps of 1/3200 of full scale
 (0.031 %FS), the resolution of the sinc2 average of the bitstreams over its
-window of 2 x 80 cycles, so 0.063 %FS is two steps.
+window of 2 x 80 cycles, so 0.063 %FS is two steps. The model's trim chose
+code 0 at every corner, because the first integrator's leak (section 3)
+stays below half a step of the code, so the trimmed and untrimmed figures
+are equal. The stretch goal of 74 dB lies above the ideal cascade's
+quantization floor of 72 to 73 dB and stays unmet.
 
 The project adds the rows below. They hold the second stage, the loops
 outside p2, the start from rest, the offsets and the switches to the plan's
-budgets, and come from the same records.
+budgets, and come from the same run.
 
-| Row | Limit | Worst figure | Where | Source and run |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | extracted, `modulator_dc`, `make corners` |
-| stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | extracted, `modulator_dc`, `make corners` |
-| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.041 %FS | ff_1v9_m40c | extracted, `modulator_dc`, `make corners` |
-| hold_phase_margin, p1 | >= 45 deg | 49.8 deg | ff_1v9_m40c | extracted OTA and CMFB, `int_loop`, `make benches` |
-| gap_phase_margin, every switch open | >= 45 deg | 49.8 deg | ff_1v9_m40c | extracted OTA and CMFB, `int_loop`, `make benches` |
-| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.62 mV | ss_1v7_105c | extracted, `powerup`, `make benches` |
-| powerup_common_mode_ripple, worst cycle | <= 5 mV | 4.23 mV | ss_1v7_m40c | extracted, `powerup`, `make benches` |
-| powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | ss_1v7_105c, ff_1v9_m40c | extracted, `powerup`, `make benches` |
-| comparator_decision at 1 mV | <= 3 ns | 1.23 ns | ss_1v7_m40c | schematic, `comp_decide`, `make benches` |
-| comparator_sign | 0 | 0 | every corner | schematic, `comp_decide`, `make benches` |
-| comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -9.4 to +12.4 mV | tt_1v8_27c | schematic, `comp_decide`, `make benches` |
-| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 1.03 mV | tt_1v8_27c | extracted int1, `int1_offset`, `make benches` |
-| int1_offset, without mismatch | within +-2 mV | -0.028 mV | ff_1v9_m40c | extracted int1, `int1_offset`, `make benches` |
-| switch_ron | <= 1 kohm | 718 ohm | ss_1v7_m40c | schematic, `sw_ron`, `make benches` |
+| stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | extracted |
+| stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | extracted |
+| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.038 %FS | ff_1v9_m40c | extracted |
+| stage2_model_agreement, replay of v2 | <= 1 %FS | 0.058 %FS | ff_1v9_m40c | model against extracted |
+| replay_common_mode, cycle 40 of the replay | <= 5 mV | 3.63 mV | ss_1v7_m40c | extracted |
+| hold_phase_margin, p1 | >= 45 deg | 50.3 deg | ff_1v9_m40c | extracted OTA and CMFB |
+| gap_phase_margin, every switch open | >= 45 deg | 50.3 deg | ff_1v9_m40c | extracted OTA and CMFB |
+| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.39 mV | ff_1v9_m40c | extracted |
+| powerup_common_mode_ripple, worst cycle | <= 5 mV | 4.29 mV | ss_1v7_m40c | extracted |
+| powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | tt_1v8_27c | extracted |
+| comparator_decision at 1 mV | <= 3 ns | 1.22 ns | ss_1v7_m40c | schematic |
+| comparator_sign | 0 | 0 | every corner | schematic |
+| comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -9.4 to +12.4 mV | tt_1v8_27c | schematic |
+| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.88 mV | tt_1v8_27c | extracted int1 |
+| int1_offset, without mismatch | within +-2 mV | -0.013 mV | ff_1v9_m40c | extracted int1 |
+| switch_ron | <= 1 kohm | 718 ohm | ss_1v7_m40c | schematic |
 
-int2 runs on the same ota_fc cell as int1, so `ota_dc` holds its gain too and
-no separate row is kept, and its loops are held by `int_loop` and
-`cmfb_loop`. `int_loop` and `cmfb_loop` open the loops of an undrawn copy of
-each stage (`bench/fixtures/`), whose summing nodes and outputs carry the
+int2 runs on the same ota_fc cell as int1, so `ota_dc` holds its gain too,
+and its loops are held by `int_loop` and `cmfb_loop`. These two benches open
+the loops of an undrawn copy of each stage (`bench/fixtures/`) around the
+extracted OTA and CMFB, whose summing nodes and outputs carry the
 schematic's wire estimate. The extraction of int1 adds more, which lowers
-the crossover, so the margins read there err low.
+the crossover, so the margins read there err low. The rows of the drawn
+first integrator are also held by its own configuration,
+`signoff/int1.toml`, where the same extraction gives the same figures.
 
-The output common mode of both integrators at cycle 40 of `modulator_dc`
-lies within -1.3 to +0.1 mV of vcm over the corners and within -3.5 to
-+1.9 mV over the five mismatch samples, against the 5 mV check of the bench.
+`make corners`, `make benches` and `make drawn` run the same benches outside
+CI and keep their records in `runs/corners.txt`, `runs/benches.txt` and
+`runs/drawn.txt`.
 
 ### 2.1 Crossings
 
@@ -116,24 +127,57 @@ extracted int1, OTA and CMFB as in the table above), outside CI. The
 crossings are slow at both temperature ends with low resistance and
 capacitance (ss_1v7_m40c_rclo, ss_1v7_105c_rclo), fast and hot at the low
 supply (ff_1v7_105c), and fast with high resistance and capacitance at both
-temperature ends (ff_1v9_m40c_rchi, ff_1v9_105c_rchi). Every row of those
-benches was met at every crossing. The lowest gain over +-0.7 V was
-61.0 dB, at ss_1v7_105c_rclo, where the bias runs 1.5 times its typical
-current (62.1 dB at ff_1v7_105c). The longest settling was 37.9 ns, at
+temperature ends (ff_1v9_m40c_rchi, ff_1v9_105c_rchi).
+
+Every row of those benches was met at every crossing but one case. The
+lowest gain over +-0.7 V was 61.1 dB, at ss_1v7_105c_rclo, where the bias
+runs 1.5 times its typical current. The longest settling was 38.6 ns, at
 ff_1v9_m40c_rchi, where the high-resistance bias runs low. The lowest hold
-and gap margins were 50.0 degrees, the largest DC error 0.063% of full
-scale and the largest power 2.24 mW.
+and gap margins were 50.3 degrees, the largest DC error 0.063% of full
+scale and the largest power 2.23 mW.
+
+The case that misses: at ff_1v7_105c the output common mode of the first
+integrator stood 5.24 mV above vcm at the end of p2 of cycle 40, against
+the 5 mV check of `modulator_dc`, so the run gave no figures to its rows
+(its post step still printed a DC error of 0.000% of full scale and no
+decision against the sign of its integrator). Averaged over cycles 60 to
+200 the common mode there is +4.7 mV at the end of p2 and -1.7 mV at the
+end of p1. The difference between the phases grows with temperature (from
+-2.9 mV at ss_1v7_m40c to +6.4 mV at ff_1v7_105c) and is the CMFB's, and
+moving the whole common mode down would push the power-up ripple at
+ss_1v7_m40c (4.29 mV) past its own 5 mV row. The case is listed here and in
+design failures 6.9, and no CI row reads it.
 
 ### 2.2 Sine input
 
-A -6 dBFS sine (0.4 V differential peak, 33.3 kHz) through the whole
-modulator for 300 cycles after 40 of warm-up (`make sine`, recorded in
-`runs/sine.txt`, schematic, run before the first integrator was drawn)
-gave a first-integrator peak of 0.578 V at ss_1v7_105c (0.573 V at
-tt_1v8_27c) and a second-integrator peak of 0.396 V, with no decision
-against the sign of its integrator. With 30 mV of comparator offset and
-10 mV of common-mode error the first OTA then needs +-0.62 V, inside the
-+-0.7 V over which `ota_dc` reads its gain.
+The whole modulator ran on transistors under a -6 dBFS sine (0.4 V
+differential peak, 7.32 kHz, three periods in the record) for 4,096 cycles
+after 40 of warm-up (`make sine`, recorded in `runs/sine.txt`, extracted
+int1, OTA and CMFB, outside CI), at tt_1v8_27c and ss_1v7_105c. The
+cancelled output, through the product logic, was read with the trim's own
+measurement. Transient devices are silent in ngspice, so these records hold
+quantization and distortion but no thermal noise.
+
+| Figure | tt_1v8_27c | ss_1v7_105c |
+|---|---|---|
+| SNDR at code 0 | 71.86 dB | 74.53 dB |
+| Best code of the record, and its SNDR | 1, 71.94 dB | 2, 75.19 dB |
+| HD2, HD3 | below -75.2 dBc | below -78.0 dBc |
+| v1 and v2 peaks | 0.600 and 0.393 V | 0.597 and 0.394 V |
+| Decisions against the sign of the integrator | 0 | 0 |
+| Model SNDR at the same corner (262,144 cycles, noise added), and its code | 72.57 dB, code 0 | 72.60 dB, code 0 |
+| CPU time | 4,034 s | 3,755 s |
+
+Neither harmonic stands 10 dB above the noise that a fit at its frequency
+picks up, so both are given as bounds. The records prefer a code of 1 to 2
+where the model chose 0. The leak that `int1_leak` reads at held levels
+changes by only a few ppm from 0.2 to 0.6 V, so it does not explain the
+difference, and a record of 4,096 cycles resolves the codes coarsely (0.08
+dB between codes 0 and 1 at tt_1v8_27c). A trim on a part runs on the
+part's own 262,144-cycle capture and finds the code that the part prefers.
+With 30 mV of comparator offset and 10 mV of common-mode error the first OTA
+needs +-0.64 V at these peaks, inside the +-0.7 V over which `ota_dc` reads
+its gain.
 
 ## 3 Model and trim
 
@@ -164,41 +208,66 @@ the extracted first integrator, and are never typed in.
   gain 1%, pole 1e-4).
 - The noise (`bench/int_noise.spice`) is an estimate, because ngspice has
   no periodic noise analysis. Each phase is held static, and `.noise`
-  integrates from 100 Hz to 10 GHz the charge that the phase leaves behind:
-  on the sampling and DAC capacitors at the end of p1 (kT/C of the
-  switches), and on Cf at the end of p2 (switches and OTA). The two add in
-  power into e1 and e2, white and Gaussian from a fixed seed, and p2's noise
-  in the band is kept at its own power where it exceeds the white share
-  (the OTA's flicker noise).
+  integrates from 100 Hz to 10 GHz the charge that the phase leaves on the
+  sampling and DAC capacitors, which is the charge each cycle moves into
+  the integrator: kT/C of the switches at the end of p1, and the switches'
+  and OTA's noise at the end of p2. The kit's switches read about 17% below
+  kT/C in power (design failures 7.17), so the p1 charge is taken at no
+  less than kT C at the corner's temperature. The phases add in power into
+  e1 and e2, white and Gaussian from a fixed seed, and the in-band part of
+  p2's noise (the OTA's flicker noise) is added at its own power, which
+  counts its white share twice and errs high. noise1 is 64 to 81 uV rms a
+  cycle over the corners.
 - `model_replay` then runs the whole modulator on transistors for 240
   cycles under a -6 dBFS sine (39 kHz), checks the common mode at cycle 40,
   and replays cycles 41 to 240 open loop from the held outputs of cycle 40:
   v1 from the transistors' own d1 and the input as the sampling
   capacitors' bottom plates hold it before p1 opens, and v2 from the
   measured v1, d1 and d2. It prints the rms errors in % of full scale.
-- `model_sndr` runs the model for 262,144 cycles at -6 dBFS (bin 523,
-  20 kHz), writes d1 and d2 to a capture file, trims from that file, and
-  prints the SNDR over 78.125 kHz at every code, at code 0 and at the
-  chosen code.
+- `model_sndr` runs the model for 262,144 cycles at -6 dBFS with its tone
+  off the bin grid (bin 523.37, 19.96 kHz), as on a tester, writes d1 and
+  d2 to a capture file, trims from that file, and prints the SNDR over
+  78.125 kHz at every code, at code 0 and at the chosen code, and at the
+  chosen code for inputs from -60 to -1 dBFS.
 
-The model is linear. The OTA's gain falls toward the ends of the swing, so
-the leak that a fit finds depends on the range it covers. At ss_1v7_m40c the
-fit run (v1 within 0.46 V) gives 118 ppm, while the same model fitted to the
-transistors' own 200-cycle sine record (0.56 V peak) gives 218 ppm (refits
-of the captures of `signoff sim` runs of `model_replay`). The trim code that
-the model picks is therefore an estimate, and on a part the trim runs on the
+The first integrator leaks because its OTA's gain is finite, and the trim
+exists for that leak. The fit reads it at 45 ppm at tt_1v8_27c, 95 ppm at
+ss_1v7_105c, 86 ppm at ss_1v7_m40c and 1 ppm at ff_1v9_m40c, with standard
+errors of 17 to 21 ppm, all below the 244 ppm of one trim step, so the trim
+chooses code 0 at every corner. This is far below Cs/(Cf A0) from the DC
+gain that `ota_dc` reads (175 ppm at tt_1v8_27c). `int1_leak` (`make leak`,
+`runs/leak.txt`) shows why: it holds the first integrator at +-0.2, 0.4 and
+0.6 V with the DAC taking back what the input brings, and reads the
+integrator's own decay and its summing node. The decay agrees with the fit
+at every corner (39 to 46 ppm at tt_1v8_27c, 83 to 97 ppm at ss_1v7_105c,
+104 to 108 ppm at ss_1v7_m40c, -4 to +6 ppm at ff_1v9_m40c, rising by a few
+ppm from 0.2 to 0.6 V). At the end of p2 the OTA's input error is still
+rising toward its DC value, so its gain in place is about 75 dB at
+tt_1v8_27c, 7 dB above the DC gain, and the error that leaves with the
+sampling capacitors gives 84 to 110 ppm over the corners. The integrator
+loses about half of that at tt_1v8_27c, all of it at ss_1v7_m40c and none
+at ff_1v9_m40c. Tighter tolerances, Gear integration and the schematic in
+place of the extraction leave this within a few ppm, and the element that
+returns the rest of the charge was not found (design failures 7.16). The
+leak is not a function of the swing alone, so a trim on a part runs on the
 part's own capture. The distortion at -6 dBFS is outside the model, and the
-long sine run on transistors (section 2.2) stands beside it.
+long sine runs on transistors (section 2.2) stand beside it.
 
 The trim procedure is product code (`model/hokanmash/trim.py`). From a
 capture of at least 262,144 cycles of d1 and d2 with a -6 dBFS tone in the
-band, it computes the in-band noise of the cancelled output for each code 0
-to 15 (Hann window, DC and the tone's lobe left out) and returns the code of
-least noise, the lower code where two are equal. A shorter capture, or one
-whose two bitstreams differ in length, is refused, as is a garbled file.
+band, it takes the tone out of the cancelled output for each code 0 to 15 by
+a least-squares sine fit that also finds the tone's frequency, weighted by a
+Hann window, sums the residual's power over the band with DC left out, and
+returns the code of least noise, the lower code where two are equal. The
+tone is never locked to the capture on a tester, and the fit makes the noise
+independent of where it falls against the bins (design failures 7.15). The
+SNDR of `model_sndr`, `make sine` and the datasheet comes from the same fit,
+with the harmonics fitted as distortion. A shorter capture, one whose two
+bitstreams differ in length, one whose tone lies below -20 dBFS or stands
+less than 20 dB above its noise, and a garbled file are refused.
 
     python3 -m hokanmash.trim CAPTURE     (PYTHONPATH=model; header 'd1 d2', one row of bits a cycle)
-    make trim CORNER=ss_1v7_105c          (fits, noise and model at that corner, about 6 minutes)
+    make trim CORNER=ss_1v7_105c          (fits, noise and model at that corner, about 3 minutes)
 
 ## 4 Logic flow
 
@@ -224,13 +293,17 @@ loaded at the level above.
 
 ![int1 layout](doc/int1_layout.png)
 
-The cells are described below.
+The cells are described below. The OTA's fingers are long because Magic
+extracts every finger as a device, and with 10 to 20 um fingers its 206
+devices made every bench that holds it twice as slow as its schematic
+(design failures 6.7). Its 54 devices now cost a quarter of that, for 70%
+more area in int1, most of it beside the narrow upper rows.
 
 | Cell | Size | Drawn as |
 |---|---|---|
-| `ota_fc` | 131.01 x 85.5 um | four rows in guard rings, mirrored about the centre but for the bias and supply trunks: input pair as an ABBA common-centroid quad with dummies, flanked by the tail halves; folding sources interdigitated ABBAABBA with dummies; PMOS cascodes with the compensation capacitors at the ends; sinks interdigitated ABBA with dummies between the NMOS cascodes |
+| `ota_fc` | 117.7 x 254.7 um | four rows in guard rings, mirrored about the centre but for the bias and supply trunks, in fingers of 40 to 60 um: input pair as an ABBA common-centroid quad with dummies, flanked by the tail halves; folding sources interdigitated ABBAABBA with dummies; PMOS cascodes; sinks interdigitated ABBA in the tail's 50 um fingers, with dummies, between the NMOS cascodes, and the compensation capacitors beside them |
 | `cmfb_sc` | 22.75 x 28.8 um | switch rows mirrored about the centre, sense and refresh capacitors above them, a vss shield between p1b and the refresh plates |
-| `int1` | 173.0 x 228.3 um | capacitor array above the OTA, CMFB to the OTA's right, port strip along the bottom |
+| `int1` | 169.0 x 397.5 um | capacitor array above the OTA, CMFB to the OTA's right, port strip along the bottom |
 
 The capacitor array holds the 12 active 0.5 pF units in a 4 x 3 grid inside
 a ring of 18 dummies, which are shorted and tied to vss. Every group's
@@ -261,20 +334,21 @@ side by that much.
 
 | Net | Extracted | Of which |
 |---|---|---|
-| sump, sumn | 189.5, 188.1 fF | 92 fF to the outputs, 88 fF of it the overlap inside the four Cf units; 47 fF to vss; 25 fF to the OTA's folding node and tail |
-| outp, outn | 319.9, 312.7 fF | 118 and 113 fF to vss, 51 fF of it the overlap inside the compensation capacitor; 92 fF to the summing node; 29 fF to the folding node; 23 fF to vcp |
+| sump, sumn | 172.5, 174.9 fF | 92 fF to the outputs, 88 fF of it the overlap inside the four Cf units; 36 fF to vss; 22 fF to the OTA's folding node and tail |
+| outp, outn | 350.3, 342.5 fF | 154 and 152 fF to vss, 51 fF of it the overlap inside the compensation capacitor; 92 fF to the summing node; 23 fF to the folding node; 20 fF to vcp |
 | ctp, ctn | 75.1, 78.7 fF | 45 fF to the bottom plate, the overlap inside the two Cs units |
-| cmc | 93.3 fF | 55 fF to vss, 21 fF to the sink drains (sinkp, sinkn) |
+| cmc | 69.9 fF | 37 fF to vss, 16 fF to the sink drains (sinkp, sinkn) |
 
-The CPU times of the layout steps are given below, from `/usr/bin/time` on
-single runs.
+The times of the layout steps are given below: `make layout` from
+`/usr/bin/time`, the others as wall times of single-threaded checks in
+signoff's report of `signoff run signoff/int1.toml`.
 
-| Step | CPU time |
+| Step | Time |
 |---|---|
-| `make layout`, three scripts | 5.2 s |
-| DRC, KLayout deck and Magic's full rules, three cells | 26 s |
-| LVS, Magic and netgen, three cells | 8 s |
-| Extraction, capacitance only, three cells | 8 s |
+| `make layout`, three scripts | 4.3 s CPU |
+| DRC, KLayout deck and Magic's full rules, three cells | 15 to 26 s |
+| LVS, Magic and netgen, three cells | 5 to 6 s |
+| Extraction, capacitance only, three cells | 4 to 6 s |
 
 ## 6 Use
 
@@ -286,9 +360,11 @@ The make targets are listed below.
 | `make corners` | `ota_dc` and `modulator_dc` at every corner with the 5-sample mismatch run, recorded in `runs/corners.txt` with any misses |
 | `make benches` | every other bench at every corner with the mismatch samples of its rows, recorded in `runs/benches.txt` with any misses |
 | `make crossings` | each block's shortest bench at the five crossings, recorded in `runs/crossings.txt` with any misses |
-| `make sine` | the whole modulator under a -6 dBFS sine for 4,096 cycles at tt_1v8_27c and ss_1v7_105c side by side, with its spectrum, recorded in `runs/sine.txt` |
+| `make sine` | the whole modulator under a -6 dBFS sine for 4,096 cycles at tt_1v8_27c and ss_1v7_105c side by side, about an hour, recorded in `runs/sine.txt` with its spectrum in `doc/sine_spectrum.png` |
+| `make sine-record` | the record and the spectrum plot again from the runs of the last `make sine` |
+| `make leak` | `int1_leak`, the first integrator's own leak at held levels, at every corner, recorded in `runs/leak.txt` |
 | `make trim CORNER=NAME` | the block fits, noise and model at one corner of the locked file, and the chosen code with the SNDR with and without it |
-| `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run` of each configuration and `runs/sine.txt` (`SIGNOFF_RUNS=DIR` reads another tree's runs) |
+| `make datasheet` | `doc/datasheet.md` and its model plots, from the last whole `signoff run` of each configuration (`make test` makes them), `runs/sine.txt` and `signoff/pending`; `SIGNOFF_RUNS=DIR` reads another tree's runs |
 | `make logic-flow` | the stock OpenROAD flow of the cancellation logic, and its violations and slack |
 | `make layout` | draws ota_fc, cmfb_sc and int1 into `build/layout/` |
 | `make extract` | draws them, then extracts them into `build/extracted/` (`signoff extract`) |
@@ -301,7 +377,7 @@ The test command is `make test`, which `.ci/run` calls after installing the
 Python packages. The simulation targets draw the layout first when a script
 under `layout/` is newer than its GDS. `make corners`, `make benches`,
 `make drawn` and `make crossings` run `JOBS` simulations at once (4 unless
-set), one thread each.
+set), one thread each. Every target runs NumPy on one thread.
 
 ## 7 Tools
 
@@ -318,28 +394,40 @@ failed stands in `signoff/pending`.
 
 ## 8 Run times
 
-The CPU times below were taken with `/usr/bin/time` on single-thread ngspice
-runs of the decks as signoff writes them, or on a whole `signoff sim` of one
-bench at one corner.
+The CPU times below come from `/usr/bin/time` on whole `signoff sim` runs
+of one bench at one corner, one thread each, taken with seven such runs
+sharing the machine's 8 cores as they do in CI, on the extraction of the
+redrawn OTA. The count is how many runs of the bench `make test` makes:
+corners, mismatch samples, the second configuration and the planted faults.
 
-| Run | Netlist | CPU time |
-|---|---|---|
-| `modulator_dc`, 10 cycles at ss_1v7_m40c | schematic, first cut | 9.5 s |
-| `modulator_dc`, 200 cycles at tt_1v8_27c | schematic, first cut | 179 s |
-| `powerup`, 139 cycles at tt_1v8_27c (whole `signoff sim`) | schematic | 82 s |
-| `ota_dc` at one corner (whole `signoff sim`) | schematic | 17 to 21 s |
-| `int1_offset` at tt_1v8_27c, cycles 8 to 33 | schematic | 22 s |
-| `comp_decide`, one mismatch sample | schematic | 55 s |
-| `modulator_sine`, 340 cycles at one corner (whole `signoff sim`, `runs/sine.txt`) | schematic | 185 to 217 s |
-| `modulator_dc`, 200 cycles at tt_1v8_27c (whole `signoff sim`) | extracted int1, OTA and CMFB | 382 s |
-| `ota_dc` at ss_1v7_105c (whole `signoff sim`) | extracted int1 | 97 s |
-| `int1_step` at ss_1v7_m40c (whole `signoff sim`) | extracted int1 | 44 s |
-| `make benches`, JOBS=5 | extracted where drawn | 67 min (14 min elapsed) |
-| `make corners`, JOBS=4 | extracted where drawn | 63 min (20 min elapsed, beside `make benches`) |
+| Bench | Corner | CPU time | Runs in CI |
+|---|---|---|---|
+| `modulator_dc`, 201 cycles | tt_1v8_27c | 184 s | 9 |
+| `model_replay`, fit of 108 cycles and 240 cycles of the modulator | tt_1v8_27c | 351 s | 4 |
+| `model_sndr`, fit, noise and 262,144 model cycles | tt_1v8_27c | 195 s | 8 |
+| `powerup`, 140 cycles | tt_1v8_27c | 139 s | 4 |
+| `int_loop`, three phases of both stages | tt_1v8_27c, ff_1v9_m40c | 72 s, 130 s | 4 |
+| `cmfb_loop` | ss_1v7_m40c | 43 s | 4 |
+| `ota_dc` | ss_1v7_105c | 38 s | 8 |
+| `int1_step` | ss_1v7_m40c | 30 s | 8 |
+| `int1_offset`, 54 cycles | tt_1v8_27c | 30 s | 9 |
+| `comp_decide`, trip search and four decisions | tt_1v8_27c | 31 s | 9 |
+| `bias_start`, both ramps | tt_1v8_27c | 13 s | 8 |
+| `logic_flow`, stock OpenROAD flow | | about 110 s | 1 |
 
-The extraction holds every finger of the OTA, and every dummy, as a device
-of its own: 256 devices in int1 against 45 in its schematic. This is why
-the runs on it take about twice as long.
+Three changes brought the whole run from 217 CPU-minutes to the figure in
+the closing line below. The OTA was redrawn in long fingers, which took the
+extraction from 206 to 54 OTA devices and halved every bench that holds it
+(design failures 6.7). The long transients take steps of at most 2 ns
+(1 ns before), which moved no figure by more than a few microvolts of
+offset or hundredths of a percent of full scale. The operating-point sweeps
+of `int_loop`, `cmfb_loop` and `int_noise` take 3 mV steps (1.5 mV before),
+which moves the margins by about 0.3 degrees, and `comp_decide` limits its
+step to 30 ps (10 ps before), which reads the decision time within 0.5%.
+NumPy runs on one thread in every target, because its threads only spun
+beside the parallel simulations.
+
+CI_TOTAL_TEXT
 
 ## 9 Departures from the plan
 
@@ -352,7 +440,7 @@ The architecture's ports and budgets are followed except as listed here.
 | Integrator feedback factor | 0.62 in p2, 0.9 in hold | about 0.5 and 0.69 | the 200 um2 input pair, sized for offset, adds about 0.9 pF to each summing node |
 | OTA load | about 1 pF a side | 1.06 pF compensation added | phase margin of the hold and gap loops and of the p2 loop at the fast corner, with about 0.1 pF of extracted wiring on each output |
 | Fit of the second integrator | d from an ideal loop, as for the first | closes its own loop through its comparator | a slip in its gain ratio would take v2 out of range within a few cycles (design failures 7.5) |
-| Fit record | not given | 108 cycles, 24 of them warm-up | about 5 minutes of CPU a fit, and CI fits every corner twice |
+| Fit record | not given | 108 cycles, 24 of them warm-up | about 2 minutes of CPU a fit, and CI fits every corner twice and three times under the model's fault |
 | First-stage DAC gain | one gain for input and DAC | a gain of its own, as the second stage has | the DAC's gain runs 0.11% above the input's at ff_1v9_m40c (design failures 7.14) |
 | Replay input | the input | the input on the sampling capacitors' bottom plates | the plates lag the source through its resistance (design failures 7.10) |
 | Replay budget | offset 50 uV, gain 1% and pole 1e-4 spend 2.8, 2.7 and 1.5 mV | on the replay record at ss_1v7_m40c they move it by 2.9, 4.9 and 0.9 mV rms | the shares add to 8.7 mV against 8 mV, so the fit is held to them as standard errors, which run far below them |
@@ -360,4 +448,9 @@ The architecture's ports and budgets are followed except as listed here.
 ## 10 Status
 
 What is not built or not met yet is listed, with its best figure, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. It lists nothing: both configurations end
+SIGNOFF PASS. Not run in CI: the crossings, the sine records and the leak
+probe, which are make targets with their records under `runs/`. The noise in
+the model is an estimate from static-phase `.noise` runs, and the transistor
+records hold no thermal noise, because ngspice's transient devices are
+silent.
