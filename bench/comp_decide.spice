@@ -114,14 +114,15 @@ let k = 1
 * q starts low and the input rises, so the first strobe that sets q marks
 * the trip point, half a step below the input there. A trip at the edge of
 * either range means a comparator that is inverted or stuck, and voids the
-* timing figures.
+* timing figures. Steps of up to 0.4 ns read the trip within a few uV of
+* 0.1 ns steps.
 alterparam period = 20n
 alterparam dv = 0
 alterparam center = 0
 alterparam span = 80m
 alterparam tramp = 0.8u
 reset
-tran 0.1n 0.8u
+tran 0.1n 0.8u 0 0.4n
 let half = 0.5 * v(vddc)[length(v(vddc)) - 1]
 meas tran t_flip when v(q)=$&half rise=1
 let t_sample = t_flip - 1n
@@ -137,7 +138,7 @@ alterparam center = $&trip_coarse
 alterparam span = 4m
 alterparam tramp = 0.8u
 reset
-tran 0.1n 0.8u
+tran 0.1n 0.8u 0 0.4n
 let half = 0.5 * v(vddc)[length(v(vddc)) - 1]
 meas tran t_flip when v(q)=$&half rise=1
 let t_sample = t_flip - 1n

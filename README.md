@@ -75,6 +75,11 @@ the figure of the earlier drawing of the OTA, in 10 to 20 um fingers
 | logic_setup | >= 0 ns | 46.9 ns | | routed logic | |
 | logic_hold | >= 0 ns | 0.107 ns | | routed logic | |
 
+The model rows moved mostly with the corrected noise estimate and the
+trim's new measurement (section 3), not with the drawing. The datasheet,
+`doc/datasheet.md`, gives every row with signoff's own text and the plots of
+the model and of the transistor sine records.
+
 Every DC error is a whole number of steps of 1/3200 of full scale
 (0.031 %FS), the resolution of the sinc2 average of the bitstreams over its
 window of 2 x 80 cycles, so 0.063 %FS is two steps. The model's trim chose
@@ -411,7 +416,7 @@ corners, mismatch samples, the second configuration and the planted faults.
 | `ota_dc` | ss_1v7_105c | 38 s | 8 |
 | `int1_step` | ss_1v7_m40c | 30 s | 8 |
 | `int1_offset`, 54 cycles | tt_1v8_27c | 30 s | 9 |
-| `comp_decide`, trip search and four decisions | tt_1v8_27c | 31 s | 9 |
+| `comp_decide`, trip search and four decisions | tt_1v8_27c | 22 s | 9 |
 | `bias_start`, both ramps | tt_1v8_27c | 13 s | 8 |
 | `logic_flow`, stock OpenROAD flow | | about 110 s | 1 |
 
@@ -423,7 +428,8 @@ extraction from 206 to 54 OTA devices and halved every bench that holds it
 offset or hundredths of a percent of full scale. The operating-point sweeps
 of `int_loop`, `cmfb_loop` and `int_noise` take 3 mV steps (1.5 mV before),
 which moves the margins by about 0.3 degrees, and `comp_decide` limits its
-step to 30 ps (10 ps before), which reads the decision time within 0.5%.
+step to 30 ps in its decisions (10 ps before), which reads the decision
+time within 0.5%, and to 0.4 ns in its trip search (0.1 ns before).
 NumPy runs on one thread in every target, because its threads only spun
 beside the parallel simulations.
 
