@@ -106,7 +106,7 @@ budgets, and come from the same run.
 | powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | tt_1v8_27c | extracted |
 | comparator_decision at 1 mV | <= 3 ns | 1.22 ns | ss_1v7_m40c | schematic |
 | comparator_sign | 0 | 0 | every corner | schematic |
-| comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -9.4 to +12.4 mV | tt_1v8_27c | schematic |
+| comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -9.3 to +12.4 mV | tt_1v8_27c | schematic |
 | int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.88 mV | tt_1v8_27c | extracted int1 |
 | int1_offset, without mismatch | within +-2 mV | -0.013 mV | ff_1v9_m40c | extracted int1 |
 | switch_ron | <= 1 kohm | 718 ohm | ss_1v7_m40c | schematic |
@@ -420,12 +420,13 @@ corners, mismatch samples, the second configuration and the planted faults.
 | `bias_start`, both ramps | tt_1v8_27c | 13 s | 8 |
 | `logic_flow`, stock OpenROAD flow | | about 110 s | 1 |
 
-Three changes brought the whole run from 217 CPU-minutes to the figure in
-the closing line below. The OTA was redrawn in long fingers, which took the
+Four changes brought the whole run from 217 CPU-minutes to the figure in
+the closing paragraph below. The OTA was redrawn in long fingers, which took the
 extraction from 206 to 54 OTA devices and halved every bench that holds it
 (design failures 6.7). The long transients take steps of at most 2 ns
-(1 ns before), which moved no figure by more than a few microvolts of
-offset or hundredths of a percent of full scale. The operating-point sweeps
+(1 ns before), which moved the first integrator's offset by under 2 uV,
+no DC error, and the model's agreement by less than 0.1% of full scale
+(single runs at tt_1v8_27c). The operating-point sweeps
 of `int_loop`, `cmfb_loop` and `int_noise` take 3 mV steps (1.5 mV before),
 which moves the margins by about 0.3 degrees, and `comp_decide` limits its
 step to 30 ps in its decisions (10 ps before), which reads the decision
@@ -433,7 +434,11 @@ time within 0.5%, and to 0.4 ns in its trip search (0.1 ns before).
 NumPy runs on one thread in every target, because its threads only spun
 beside the parallel simulations.
 
-CI_TOTAL_TEXT
+`.ci/run` on a clean clone, with an empty HOME, took 20 min 48 s on 8
+cores and 105.6 CPU-minutes (`/usr/bin/time`, 2026-12-22). Of the elapsed
+time, the spec check of `signoff/hokan_mash.toml` took 714 s, its three
+planted faults 432 s, and the whole of `signoff/int1.toml` about 110 s. On a
+machine of 2 cores the same run needs a little under an hour.
 
 ## 9 Departures from the plan
 

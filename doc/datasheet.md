@@ -82,9 +82,9 @@ The modulator's rows are listed below, with signoff's worst figure and the corne
 | powerup_dc_error | Cancelled output error after power-up from rest, 0.3 FS DC input, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.125 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
 | hold_phase_margin | Phase margin of each integrator's loop in p1, with its own and the next stage's p1 loads | >= 45 deg | 50.2971 deg (at least 45) at ff_1v9_m40c; 8 values from 50.297 to 69.29 | pass | extracted cmfb_sc, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
 | gap_phase_margin | Phase margin of each integrator's loop in the non-overlap gap, every switch open | >= 45 deg | 50.2945 deg (at least 45) at ff_1v9_m40c; 8 values from 50.294 to 53.729 | pass | extracted cmfb_sc, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| comparator_decision | Comparator decision time at 1 mV from its trip point | <= 3 ns | 1.22092 ns (at most 3) at ss_1v7_m40c; 4 values from 0.72123 to 1.2209 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
+| comparator_decision | Comparator decision time at 1 mV from its trip point | <= 3 ns | 1.22102 ns (at most 3) at ss_1v7_m40c; 4 values from 0.72129 to 1.221 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
 | comparator_sign | Comparator decisions of the wrong sign at 1 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| comparator_offset | Comparator trip point over mismatch, mean minus and plus 3 sigma | -30 to 30 mV | 12.42441 mV (at least -30, at most 30) at tt_1v8_27c, 3sigma of 5 samples; 2 values from -9.3544 to 12.424 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
+| comparator_offset | Comparator trip point over mismatch, mean minus and plus 3 sigma | -30 to 30 mV | 12.42967 mV (at least -30, at most 30) at tt_1v8_27c, 3sigma of 5 samples; 2 values from -9.3198 to 12.43 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
 | int1_offset_mismatch | First-integrator input-referred offset over mismatch, sigma | <= 2 mV | 0.8773027 mV (at most 2) at tt_1v8_27c, sigma of 5 samples | pass | extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
 | int1_offset | First-integrator input-referred offset without mismatch | -2 to 2 mV | -0.013499 mV (at least -2, at most 2) at ff_1v9_m40c; 4 values from -0.013499 to -0.0019932 | pass | extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
 | switch_ron | Largest on-resistance of any switch path of sw1 and sw2 | <= 1000 ohm | 718.235 ohm (at most 1000) at ss_1v7_m40c; 4 values from 463.39 to 718.24 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
@@ -151,14 +151,14 @@ The wall times of the checks of each signoff run are listed below.
 | Configuration | Check | Seconds |
 |---|---|---|
 | hokan_mash | lock | 0 |
-| hokan_mash | spec | 967 |
-| hokan_mash | faults | 405 |
-| int1 | lock | 1 |
-| int1 | drc | 28 |
-| int1 | lvs | 8 |
-| int1 | pex | 7 |
-| int1 | spec | 63 |
-| int1 | faults | 12 |
+| hokan_mash | spec | 714 |
+| hokan_mash | faults | 432 |
+| int1 | lock | 0 |
+| int1 | drc | 20 |
+| int1 | lvs | 7 |
+| int1 | pex | 6 |
+| int1 | spec | 59 |
+| int1 | faults | 13 |
 
 ## 9 Open items
 
