@@ -270,10 +270,10 @@ trim and the logic flow.
    (a one-device deck at tt), so the 60 um folding sources no longer
    matched the bias cell's 24 um fingers, and the sinks were left carrying
    the difference. The mirror references of the bias cell became single
-   fingers of 20 to 48 um, which brought the common mode to -2.1 and
+   fingers of 16 to 48 um, which brought the common mode to -2.1 and
    -2.9 mV, and the sinks became exactly half the tail in fingers of the
-   tail's 50 um, which centres it within -1.3 to +0.7 mV over the corners
-   (``modulator_dc``, ``signoff run``). With sinks of 102 um
+   tail's 50 um, which puts it between -0.2 and +2.0 mV at cycle 40 over
+   the corners (``modulator_dc``, ``make corners``). With sinks of 102 um
    ``powerup_common_mode_ripple`` had read 5.34 mV at ss_1v7_m40c; with
    100 um it reads 4.29 mV there (``signoff sim``).
 

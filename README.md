@@ -249,7 +249,7 @@ at every corner (39 to 46 ppm at tt_1v8_27c, 83 to 97 ppm at ss_1v7_105c,
 ppm from 0.2 to 0.6 V). At the end of p2 the OTA's input error is still
 rising toward its DC value, so its gain in place is about 75 dB at
 tt_1v8_27c, 7 dB above the DC gain, and the error that leaves with the
-sampling capacitors gives 84 to 110 ppm over the corners. The integrator
+sampling capacitors gives 81 to 110 ppm over the corners. The integrator
 loses about half of that at tt_1v8_27c, all of it at ss_1v7_m40c and none
 at ff_1v9_m40c. Tighter tolerances, Gear integration and the schematic in
 place of the extraction leave this within a few ppm, and the element that
