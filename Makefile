@@ -22,12 +22,15 @@ CORNERS    := tt_1v8_27c ss_1v7_105c ss_1v7_m40c ff_1v9_m40c
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
-DRAWN      := ota_fc cmfb_sc int1
+# Subcells come before the cells that read them. A cell whose script is
+# not written yet is left out.
+CELLS      := ota_fc cmfb_sc int1 int2 comparator sw1 sw2 bias
+DRAWN      := $(filter $(basename $(notdir $(wildcard layout/*.tcl))),$(CELLS))
 
 LOGIC_DIR  := $(or $(SIGNOFF_DIR),build/logic)
 RTL        := rtl/mash_cancel.sv
 
-.PHONY: typ corners benches drawn crossings leak sine sine-record trim layout extract layout-plot test \
+.PHONY: typ corners benches drawn crossings leak sine sine-record trim layout draw extract layout-plot test \
         logic-bench logic-reset logic-flow datasheet pytest
 
 # ----------------------------------------------------------------------------
@@ -135,19 +138,23 @@ trim: $(LAYOUT_DIR)/int1.gds
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-# The first integrator and its subcells are drawn from the kit's device
-# generators. Magic returns success after a script error, so each GDS is
-# removed first and must exist afterwards.
+# Every cell is drawn from the kit's device generators in a folder of its
+# own, so that no two scripts share a generated device's .mag. Magic returns
+# success after a script error, so each GDS is removed first and must exist
+# afterwards.
 
 layout:
-	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
-	for cell in $(DRAWN); do \
-	  ( cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	      ../../layout/$$cell.tcl > $$cell.log 2>&1 ); \
-	  test -s $(LAYOUT_DIR)/$$cell.gds || { cat $(LAYOUT_DIR)/$$cell.log; \
-	    echo "layout: $$cell.gds was not written" >&2; exit 1; }; \
-	done
+	for cell in $(DRAWN); do $(MAKE) -s draw CELL=$$cell || exit 1; done
+
+draw:
+	rm -rf $(LAYOUT_DIR)/$(CELL) $(LAYOUT_DIR)/$(CELL).gds
+	mkdir -p $(LAYOUT_DIR)/$(CELL)
+	( cd $(LAYOUT_DIR)/$(CELL) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/$(CELL).tcl > $(CELL).log 2>&1 )
+	test -s $(LAYOUT_DIR)/$(CELL)/$(CELL).gds || { cat $(LAYOUT_DIR)/$(CELL)/$(CELL).log; \
+	  echo "layout: $(CELL).gds was not written" >&2; exit 1; }
+	cp $(LAYOUT_DIR)/$(CELL)/$(CELL).gds $(LAYOUT_DIR)/$(CELL).gds
 
 # The benches need the drawn cells, and redraw them only when a script
 # is newer than the last drawing.

@@ -74,8 +74,8 @@ proc pin_centre {cell name} {
 # The subcells are read from their GDS. Their generated devices, saved as
 # .mag and read back, lose geometry finer than Magic's default grid.
 
-gds read ota_fc.gds
-gds read cmfb_sc.gds
+gds read ../ota_fc.gds
+gds read ../cmfb_sc.gds
 
 foreach name {inp inn outp outn cmc vbn vbp vcn vcp vdd vss} {
     set subcell_pin(ota_fc,$name) [pin_centre ota_fc $name]
