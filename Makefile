@@ -166,8 +166,13 @@ typ corners benches drawn crossings leak sine: $(LAYOUT_DIR)/int1.gds
 extract: layout
 	$(SIGNOFF) extract signoff/int1.toml
 
+# One picture a drawn cell except the two subcells, which show in int1
+PLOTTED := $(filter-out ota_fc cmfb_sc,$(DRAWN))
+
 layout-plot: $(LAYOUT_DIR)/int1.gds
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/int1.gds doc/int1_layout.png
+	for cell in $(PLOTTED); do \
+	  $(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Logic

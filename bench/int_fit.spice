@@ -143,9 +143,9 @@ CWD2B   d2b   0     50f
 .ic v(s1p)={vcm} v(s1n)={vcm} v(s2p)={vcm} v(s2n)={vcm}
 .ic v(xint1.cmc)={cmc0} v(xint2.cmc)={cmc0}
 .ic v(xint1.xcmfb_crip)={cmc0} v(xint1.xcmfb_crin)={cmc0}
-.ic v(xint2.xcmfb.crip)={cmc0} v(xint2.xcmfb.crin)={cmc0}
+.ic v(xint2.xcmfb_crip)={cmc0} v(xint2.xcmfb_crin)={cmc0}
 .ic v(xint1.xcmfb_crop)={vcm} v(xint1.xcmfb_cron)={vcm}
-.ic v(xint2.xcmfb.crop)={vcm} v(xint2.xcmfb.cron)={vcm}
+.ic v(xint2.xcmfb_crop)={vcm} v(xint2.xcmfb_cron)={vcm}
 .ic v(xcmpl.lp)=0 v(xcmpl.ln)={vdd} v(xcmpl.qi)={vdd} v(xcmpl.qbi)=0
 .ic v(xcmp2.lp)={vdd} v(xcmp2.ln)=0 v(xcmp2.qi)=0 v(xcmp2.qbi)={vdd}
 

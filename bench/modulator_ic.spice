@@ -9,9 +9,9 @@
 * cmc and the CMFB plates at their running levels
 .ic v(xmod.xint1.cmc)={cmc0} v(xmod.xint2.cmc)={cmc0}
 .ic v(xmod.xint1.xcmfb_crip)={cmc0} v(xmod.xint1.xcmfb_crin)={cmc0}
-.ic v(xmod.xint2.xcmfb.crip)={cmc0} v(xmod.xint2.xcmfb.crin)={cmc0}
+.ic v(xmod.xint2.xcmfb_crip)={cmc0} v(xmod.xint2.xcmfb_crin)={cmc0}
 .ic v(xmod.xint1.xcmfb_crop)={vcm} v(xmod.xint1.xcmfb_cron)={vcm}
-.ic v(xmod.xint2.xcmfb.crop)={vcm} v(xmod.xint2.xcmfb.cron)={vcm}
+.ic v(xmod.xint2.xcmfb_crop)={vcm} v(xmod.xint2.xcmfb_cron)={vcm}
 
 * Latches holding a decision of d = 1
 .ic v(xmod.xcmp1.lp)=0 v(xmod.xcmp1.ln)={vdd} v(xmod.xcmp1.qi)={vdd} v(xmod.xcmp1.qbi)=0

@@ -31,11 +31,7 @@ XCFN2   sumn  outn  sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
 XCFN3   sumn  outn  sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
 XCFN4   sumn  outn  sky130_fd_pr__cap_mim_m3_1  w=15.6  l=15.6
 
-* Wire loads
-CWSP    sump  vss   30f
-CWSN    sumn  vss   30f
-CWOP    outp  vss   30f
-CWON    outn  vss   30f
-CWCMC   cmc   vss   5f
+* Devices only: the extraction of layout/int2.tcl stands in for the wiring
+* inside the cell, and the level above loads the ports.
 
 .ends int2

@@ -2,6 +2,28 @@
 # int1.tcl  first integrator: OTA, CMFB and capacitor array
 # ============================================================================
 
+# The second integrator's script sets its own cell, array pattern and plate
+# nets, then runs this one.
+if {![info exists cell]} {
+    set cell int1
+
+    # Cs (S) and Cf (F) units of the p and n sides in a 4 x 3 common
+    # centroid, rows from the bottom
+    set pattern {
+        {SP FP FN SN}
+        {FN FP FN FP}
+        {SN FP FN SP}
+    }
+    array set top_net    {SP ctp  SN ctn  FP sump FN sumn}
+    array set bottom_net {SP cbp  SN cbn  FP outp FN outn}
+
+    # Plate ports in the schematic's order
+    set plate_ports {cbp cbn ctp ctn}
+
+    # Crossing tracks in a channel, which sets its height
+    set levels 3
+}
+
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
@@ -84,7 +106,7 @@ foreach name {outp outn cmc vcm vbn p1 p2 vdd vss} {
     set subcell_pin(cmfb_sc,$name) [pin_centre cmfb_sc $name]
 }
 
-load int1
+load $cell
 
 # ----------------------------------------------------------------------------
 # OTA and CMFB
@@ -120,29 +142,24 @@ if {$cmfb_y0 < $strip || $cmfb_y1 > $ota_y1} {
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
-# Cs (S) and Cf (F) units of the p and n sides in a 4 x 3 common centroid.
 # Every group's centroid is the array's centre, and the pattern mirrors into
 # itself with p and n exchanged, so the p nets leave on the left and the n
 # nets on the right. A ring of dummies, shorted and tied to vss, surrounds it.
 
-# Rows from the bottom
-set pattern {
-    {SP FP FN SN}
-    {FN FP FN FP}
-    {SN FP FN SP}
+set rows    [llength $pattern]
+set columns [llength [lindex $pattern 0]]
+foreach net [concat [array get top_net] [array get bottom_net]] {
+    if {[string match {[A-Z]*} $net]} { continue }
+    set side($net) [expr {[string index $net end] eq "p" ? "left" : "right"}]
 }
-array set top_net    {SP ctp  SN ctn  FP sump FN sumn}
-array set bottom_net {SP cbp  SN cbn  FP outp FN outn}
-array set side       {ctp left cbp left sump left outp left
-                      ctn right cbn right sumn right outn right}
 
 set unit_w   17.46
 set unit_h   16.0
 set pitch_x  19.0
-set channel  9.2
+set channel  [expr {9.2 + 3.3 * ($levels - 3)}]
 set pitch_y  [expr {$unit_h + $channel}]
-set array_w  [expr {5 * $pitch_x + $unit_w}]
-set array_h  [expr {4 * $pitch_y + $unit_h}]
+set array_w  [expr {($columns + 1) * $pitch_x + $unit_w}]
+set array_h  [expr {($rows + 1) * $pitch_y + $unit_h}]
 
 # Top plates are reached by metal4 stubs and metal5 tracks in the channel
 # above a row; bottom plates by metal3 stubs and metal2 tracks in the channel
@@ -167,12 +184,12 @@ proc place_unit {name column row} {
 }
 
 # Active units
-array set count {SP 0 SN 0 FP 0 FN 0}
+foreach kind [array names top_net] { set count($kind) 0 }
 set top_tracks {}
 set bottom_tracks {}
-for {set row 0} {$row < 3} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     set units [lindex $pattern $row]
-    for {set column 0} {$column < 4} {incr column} {
+    for {set column 0} {$column < $columns} {incr column} {
         set kind [lindex $units $column]
         incr count($kind)
         place_unit [string tolower "xc$kind$count($kind)"] $column $row
@@ -183,17 +200,17 @@ for {set row 0} {$row < 3} {incr row} {
 }
 
 # Dummy ring
-for {set row -1} {$row <= 3} {incr row} {
-    for {set column -1} {$column <= 4} {incr column} {
-        if {$row >= 0 && $row <= 2 && $column >= 0 && $column <= 3} { continue }
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        if {$row >= 0 && $row < $rows && $column >= 0 && $column < $columns} { continue }
         set name "xdummy_[expr {$column + 1}]_[expr {$row + 1}]"
         place_unit $name $column $row
         lassign [unit_origin $column $row] x y
         rect m4 [expr {$x + 15.0}] [expr {$y + 4.0}] [expr {$x + 17.44}] [expr {$y + 12.0}]
-        if {($row == -1 || $row == 3) && $column < 4} {
+        if {($row == -1 || $row == $rows) && $column < $columns} {
             rect m3 [expr {$x + 17.0}] [expr {$y + 5.0}] [expr {$x + $pitch_x + 0.5}] [expr {$y + 11.0}]
         }
-        if {($column == -1 || $column == 4) && $row < 3} {
+        if {($column == -1 || $column == $columns) && $row < $rows} {
             rect m3 [expr {$x + 5.0}] [expr {$y + $unit_h - 0.5}] [expr {$x + 12.0}] [expr {$y + $pitch_y + 0.5}]
         }
     }
@@ -203,13 +220,22 @@ for {set row -1} {$row <= 3} {incr row} {
 # Array buses
 # ----------------------------------------------------------------------------
 # One vertical bus a net on each side: bottom-plate nets on metal3, top-plate
-# nets on metal4, mirrored about the array's centre.
+# nets on metal4, mirrored about the array's centre. The plate buses stand
+# outside the output and summing-node buses, in the order of the ports.
 
-array set bus_x [list \
-    outp [expr {$ax - 2.5}]   sump [expr {$ax - 5.5}] \
-    cbp  [expr {$ax - 8.5}]   ctp  [expr {$ax - 11.5}] \
-    outn [expr {$ax1 + 2.5}]  sumn [expr {$ax1 + 5.5}] \
-    cbn  [expr {$ax1 + 8.5}]  ctn  [expr {$ax1 + 11.5}]]
+set outer_p {outp sump}
+set outer_n {outn sumn}
+foreach {pnet nnet} $plate_ports {
+    lappend outer_p $pnet
+    lappend outer_n $nnet
+}
+foreach pnet $outer_p nnet $outer_n step {2.5 5.5 8.5 11.5 14.5 17.5} {
+    if {$pnet eq ""} { break }
+    set bus_x($pnet) [expr {$ax - $step}]
+    set bus_x($nnet) [expr {$ax1 + $step}]
+}
+set left_bus  [lindex $outer_p end]
+set right_bus [lindex $outer_n end]
 
 # Tracks of one row and one net run from the farthest stub to the bus.
 # Levels are dealt out so that tracks on one level never overlap.
@@ -259,7 +285,7 @@ array set bottom_y {}
 foreach span [deal_levels $top_tracks] {
     lassign $span row level net lo hi stubs
     set y [expr {$ay + ($row + 1) * $pitch_y + $unit_h + 1.3 + 3.3 * $level}]
-    if {$level > 2} { error "row $row needs more than three top-plate tracks" }
+    if {$level >= $levels} { error "row $row needs more than $levels top-plate tracks" }
     wire m5 1.6 $lo $y $hi $y
     foreach x $stubs {
         set plate [expr {$ay + ($row + 1) * $pitch_y + $unit_h - 1.0}]
@@ -273,7 +299,7 @@ foreach span [deal_levels $top_tracks] {
 foreach span [deal_levels $bottom_tracks] {
     lassign $span row level net lo hi stubs
     set y [expr {$ay + ($row + 1) * $pitch_y - 1.0 - 1.3 * $level}]
-    if {$level > 2} { error "row $row needs more than three bottom-plate tracks" }
+    if {$level >= $levels} { error "row $row needs more than $levels bottom-plate tracks" }
     wire m2 0.6 $lo $y $hi $y
     foreach x $stubs {
         set plate [expr {$ay + ($row + 1) * $pitch_y + 1.0}]
@@ -333,13 +359,15 @@ via2 $cx $stack
 wire m2 0.6 $cx $stack $cx $cy
 
 # Plate buses, as far as their tracks reach
-foreach net {cbp cbn} {
-    set ys $bottom_y($net)
-    wire m3 1.2 $bus_x($net) [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] $bus_x($net) [tcl::mathfunc::max {*}$ys]
-}
-foreach net {ctp ctn} {
-    set ys $top_y($net)
-    wire m4 1.2 $bus_x($net) [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] $bus_x($net) [tcl::mathfunc::max {*}$ys]
+foreach net $plate_ports {
+    if {[info exists bottom_y($net)]} {
+        set ys $bottom_y($net)
+        set layer m3
+    } else {
+        set ys $top_y($net)
+        set layer m4
+    }
+    wire $layer 1.2 $bus_x($net) [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] $bus_x($net) [tcl::mathfunc::max {*}$ys]
 }
 
 # cmc
@@ -357,8 +385,8 @@ label cmc FreeSans 0.5um 0 0 0 c m2
 # ----------------------------------------------------------------------------
 # Shared nets run along the bottom on metal3; each pin drops on metal2.
 
-set left  [expr {min($bus_x(ctp), $ota_x0) - 6.0}]
-set right [expr {max($bus_x(ctn), $cmfb_x1) + 2.0}]
+set left  [expr {min($bus_x($left_bus), $ota_x0) - 6.0}]
+set right [expr {max($bus_x($right_bus), $cmfb_x1) + 2.0}]
 array set rail_y {vss 2.5 vdd 7.0 vbn 10.5}
 array set rail_w {vss 3.0 vdd 3.0 vbn 1.0}
 foreach net {vss vdd vbn} {
@@ -403,14 +431,15 @@ via2 $vx $rail_y(vss)
 # ----------------------------------------------------------------------------
 
 set number 1
-foreach net {cbp cbn} {
-    set y [expr {[tcl::mathfunc::min {*}$bottom_y($net)] - 1.5}]
-    port_label $net $number m3 [expr {$bus_x($net) - 0.6}] [expr {$y - 0.5}] [expr {$bus_x($net) + 0.6}] [expr {$y + 0.5}]
-    incr number
-}
-foreach net {ctp ctn} {
-    set y [expr {[tcl::mathfunc::min {*}$top_y($net)] - 1.5}]
-    port_label $net $number m4 [expr {$bus_x($net) - 0.6}] [expr {$y - 0.5}] [expr {$bus_x($net) + 0.6}] [expr {$y + 0.5}]
+foreach net $plate_ports {
+    if {[info exists bottom_y($net)]} {
+        set y [expr {[tcl::mathfunc::min {*}$bottom_y($net)] - 1.5}]
+        set layer m3
+    } else {
+        set y [expr {[tcl::mathfunc::min {*}$top_y($net)] - 1.5}]
+        set layer m4
+    }
+    port_label $net $number $layer [expr {$bus_x($net) - 0.6}] [expr {$y - 0.5}] [expr {$bus_x($net) + 0.6}] [expr {$y + 0.5}]
     incr number
 }
 foreach {net layer} {sump m4 sumn m4 outp m3 outn m3} {
@@ -435,6 +464,6 @@ foreach net {vbn vbp vcn vcp p1 p2 vcm vdd vss} {
 # ----------------------------------------------------------------------------
 
 select top cell
-save int1
-gds write int1.gds
+save $cell
+gds write $cell.gds
 quit -noprompt
