@@ -11,22 +11,27 @@
 * fingers, because the density at a given gate voltage falls by about 2%
 * from 24 to 60 um fingers and would pull the output common mode low.
 XMN1    vbn    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
-+ as=5.8 ad=5.8 ps=20.58 pd=20.58
++ as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMP1    vbn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=1
-+ as=13.92 ad=13.92 ps=48.58 pd=48.58
++ as=13.92 ad=13.92 ps=96.58 pd=96.58
 XMP2    vbp    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=1
-+ as=13.92 ad=13.92 ps=48.58 pd=48.58
++ as=13.92 ad=13.92 ps=96.58 pd=96.58
 * K = 4 as four separate copies of XMN1
 XMN2A   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
-+ as=5.8 ad=5.8 ps=20.58 pd=20.58
++ as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMN2B   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
-+ as=5.8 ad=5.8 ps=20.58 pd=20.58
++ as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMN2C   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
-+ as=5.8 ad=5.8 ps=20.58 pd=20.58
++ as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMN2D   vbp    vbn    rs     vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
-+ as=5.8 ad=5.8 ps=20.58 pd=20.58
-* About 3.2 kohm sets 20 uA at the typical corner
-XR1     rs     vss    vss    sky130_fd_pr__res_high_po  w=1 l=8.6
++ as=5.8 ad=5.8 ps=40.58 pd=40.58
+* About 3.2 kohm sets 20 uA at the typical corner. It is drawn as two
+* segments in series between dummies, 1.41 um wide (a width that the
+* layout generator draws). Each segment carries its own head resistance,
+* so each is 5.68 um long for the total of the single 1 um by 8.6 um
+* resistor that the current was set with.
+XR1A    rs     rmid   vss   sky130_fd_pr__res_high_po_1p41  l=5.68
+XR1B    rmid   vss    vss   sky130_fd_pr__res_high_po_1p41  l=5.68
 
 * NMOS cascode bias
 * XMCN1 copies the OTA's NMOS cascode density. XMCN2 runs in triode and
@@ -35,9 +40,9 @@ XR1     rs     vss    vss    sky130_fd_pr__res_high_po  w=1 l=8.6
 * keeps about 0.1 V over its saturation voltage at 0.55 V out in every
 * corner and crossing, and the cascode gets the rest.
 XMPCN   vcn    vbp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=48 l=2 nf=1
-+ as=13.92 ad=13.92 ps=48.58 pd=48.58
++ as=13.92 ad=13.92 ps=96.58 pd=96.58
 XMCN1   vcn    vcn    ncx    vss   sky130_fd_pr__nfet_01v8  w=16 l=1 nf=1
-+ as=4.64 ad=4.64 ps=16.58 pd=16.58
++ as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=3 l=2 nf=1
 + as=0.87 ad=0.87 ps=6.58 pd=6.58
 
@@ -46,32 +51,28 @@ XMCN2   ncx    vcn    vss    vss   sky130_fd_pr__nfet_01v8  w=3 l=2 nf=1
 * OTA's PMOS cascodes, which lifts the folding nodes by about 30 mV. XMCP2
 * drops about 0.2 V at the typical corner. Its width leaves the folding
 * sources only 40 to 60 mV over saturation with the output at 1.25 V,
-* because the PMOS stack has the least room at 1.7 V.
+* because the PMOS stack has the least room at 1.7 V. XMCP2 is one
+* 17.3 um finger where it was two of 8.5 um. The current density falls
+* with finger width, and 17.3 um gives the drop of the two fingers within
+* 1 mV at every corner, where 17 um put vcp 2 mV low.
 XMNCP   vcp    vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=20 l=2 nf=1
-+ as=5.8 ad=5.8 ps=20.58 pd=20.58
++ as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMCP1   vcp    vcp    pcx    vdd   sky130_fd_pr__pfet_01v8  w=36 l=1 nf=1
-+ as=10.44 ad=10.44 ps=36.58 pd=36.58
-XMCP2   pcx    vcp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=17 l=2 nf=2
-+ as=2.47 ad=2.47 ps=17.58 pd=17.58
++ as=10.44 ad=10.44 ps=72.58 pd=72.58
+XMCP2   pcx    vcp    vdd    vdd   sky130_fd_pr__pfet_01v8  w=17.3 l=2 nf=1
++ as=5.017 ad=5.017 ps=35.18 pd=35.18
 
 * Start-up
 * While vcn is low the long PMOS pair lifts st, and XMS1 pulls vbp down to
 * start the loop. Running, vcn turns the pair off and XMS2 holds st low, so
 * only a few nA of leakage flow once the bias is up.
 XMS3A   stx    vcn    vdd    vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=2 nf=1
-+ as=0.122 ad=0.122 ps=1.42 pd=1.42
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMS3B   st     vcn    stx    vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=2 nf=1
-+ as=0.122 ad=0.122 ps=1.42 pd=1.42
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMS2    st     vbn    vss    vss   sky130_fd_pr__nfet_01v8  w=1 l=1 nf=1
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMS1    vbp    st     vss    vss   sky130_fd_pr__nfet_01v8  w=2 l=1 nf=1
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* Wire loads
-CWRS    rs     vss    5f
-CWNCX   ncx    vss    5f
-CWPCX   pcx    vss    5f
-CWST    st     vss    5f
-CWSTX   stx    vss    5f
 
 .ends bias
