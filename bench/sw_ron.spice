@@ -71,9 +71,12 @@ ICTP2   0  ctp2  {itest}
 ICTN2   0  ctn2  {itest}
 
 .control
-let ron_max = -1
-let negative = 0
-let measured = 0
+let ron_sw1 = -1
+let ron_sw2 = -1
+let negative_sw1 = 0
+let negative_sw2 = 0
+let measured_sw1 = 0
+let measured_sw2 = 0
 * i_test must equal the itest parameter above
 let i_test = 10u
 
@@ -97,14 +100,22 @@ foreach tag 0v5 0v9 1v3
   echo "ron_sw1_in_n_$tag = $&r2"
   echo "ron_sw2_in_p_$tag = $&r3"
   echo "ron_sw2_in_n_$tag = $&r4"
-  compose paths values $&r1 $&r2 $&r3 $&r4
-  if vecmax(paths) > ron_max
-    let ron_max = vecmax(paths)
+  compose paths1 values $&r1 $&r2
+  compose paths2 values $&r3 $&r4
+  if vecmax(paths1) > ron_sw1
+    let ron_sw1 = vecmax(paths1)
   end
-  if vecmin(paths) <= 0
-    let negative = negative + 1
+  if vecmax(paths2) > ron_sw2
+    let ron_sw2 = vecmax(paths2)
   end
-  let measured = measured + length(paths)
+  if vecmin(paths1) <= 0
+    let negative_sw1 = negative_sw1 + 1
+  end
+  if vecmin(paths2) <= 0
+    let negative_sw2 = negative_sw2 + 1
+  end
+  let measured_sw1 = measured_sw1 + length(paths1)
+  let measured_sw2 = measured_sw2 + length(paths2)
   let k = k + 1
 end
 
@@ -125,14 +136,22 @@ echo "ron_sw2_cd1_vcm_p = $&r5"
 echo "ron_sw2_cd1_vcm_n = $&r6"
 echo "ron_sw2_cd2_vcm_p = $&r7"
 echo "ron_sw2_cd2_vcm_n = $&r8"
-compose paths values $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8
-if vecmax(paths) > ron_max
-  let ron_max = vecmax(paths)
+compose paths1 values $&r1 $&r2
+compose paths2 values $&r3 $&r4 $&r5 $&r6 $&r7 $&r8
+if vecmax(paths1) > ron_sw1
+  let ron_sw1 = vecmax(paths1)
 end
-if vecmin(paths) <= 0
-  let negative = negative + 1
+if vecmax(paths2) > ron_sw2
+  let ron_sw2 = vecmax(paths2)
 end
-let measured = measured + length(paths)
+if vecmin(paths1) <= 0
+  let negative_sw1 = negative_sw1 + 1
+end
+if vecmin(paths2) <= 0
+  let negative_sw2 = negative_sw2 + 1
+end
+let measured_sw1 = measured_sw1 + length(paths1)
+let measured_sw2 = measured_sw2 + length(paths2)
 
 * ----------------------------------------------------------------------------
 * p2 and p2d, both decisions
@@ -169,14 +188,22 @@ echo "ron_sw2_top_sum_p = $&r9"
 echo "ron_sw2_top_sum_n = $&r10"
 echo "ron_sw2_cs_vcm_p = $&r11"
 echo "ron_sw2_cs_vcm_n = $&r12"
-compose paths values $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 $&r7 $&r8 $&r9 $&r10 $&r11 $&r12
-if vecmax(paths) > ron_max
-  let ron_max = vecmax(paths)
+compose paths1 values $&r1 $&r2 $&r7 $&r8
+compose paths2 values $&r3 $&r4 $&r5 $&r6 $&r9 $&r10 $&r11 $&r12
+if vecmax(paths1) > ron_sw1
+  let ron_sw1 = vecmax(paths1)
 end
-if vecmin(paths) <= 0
-  let negative = negative + 1
+if vecmax(paths2) > ron_sw2
+  let ron_sw2 = vecmax(paths2)
 end
-let measured = measured + length(paths)
+if vecmin(paths1) <= 0
+  let negative_sw1 = negative_sw1 + 1
+end
+if vecmin(paths2) <= 0
+  let negative_sw2 = negative_sw2 + 1
+end
+let measured_sw1 = measured_sw1 + length(paths1)
+let measured_sw2 = measured_sw2 + length(paths2)
 
 * d low: positive plates to vrefn, negative plates to vrefp
 alterparam bit = 0
@@ -194,27 +221,48 @@ echo "ron_sw2_cd1_refn_p = $&r3"
 echo "ron_sw2_cd1_refp_n = $&r4"
 echo "ron_sw2_cd2_refn_p = $&r5"
 echo "ron_sw2_cd2_refp_n = $&r6"
-compose paths values $&r1 $&r2 $&r3 $&r4 $&r5 $&r6
-if vecmax(paths) > ron_max
-  let ron_max = vecmax(paths)
+compose paths1 values $&r1 $&r2
+compose paths2 values $&r3 $&r4 $&r5 $&r6
+if vecmax(paths1) > ron_sw1
+  let ron_sw1 = vecmax(paths1)
 end
-if vecmin(paths) <= 0
-  let negative = negative + 1
+if vecmax(paths2) > ron_sw2
+  let ron_sw2 = vecmax(paths2)
 end
-let measured = measured + length(paths)
+if vecmin(paths1) <= 0
+  let negative_sw1 = negative_sw1 + 1
+end
+if vecmin(paths2) <= 0
+  let negative_sw2 = negative_sw2 + 1
+end
+let measured_sw1 = measured_sw1 + length(paths1)
+let measured_sw2 = measured_sw2 + length(paths2)
 
 * ----------------------------------------------------------------------------
-* Worst path
+* Worst paths
 * ----------------------------------------------------------------------------
 * A zero or negative drop means a path is miswired or the test current went
 * elsewhere, and a short count means a comparison never ran. Either one
-* turns the figure into a failure rather than a pass.
-if negative > 0
-  let ron_max = 1e12
+* turns the cell's figure into a failure rather than a pass, and the whole
+* figure takes the worse of the two cells.
+if negative_sw1 > 0
+  let ron_sw1 = 1e12
 end
-if measured <> 38
-  let ron_max = 1e12
+if measured_sw1 <> 14
+  let ron_sw1 = 1e12
 end
+if negative_sw2 > 0
+  let ron_sw2 = 1e12
+end
+if measured_sw2 <> 24
+  let ron_sw2 = 1e12
+end
+let ron_max = ron_sw1
+if ron_sw2 > ron_max
+  let ron_max = ron_sw2
+end
+echo "ron_sw1_ohm = $&ron_sw1"
+echo "ron_sw2_ohm = $&ron_sw2"
 echo "ron_max_ohm = $&ron_max"
 .endc
 

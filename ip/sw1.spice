@@ -111,15 +111,17 @@ XMGD2N  gnn   p2db  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15
 * Input switches, p1d
 * ----------------------------------------------------------------------------
 * The worst point is near 0.9 V at ss_1v7_m40c, where both halves are weak,
-* so both are lvt and the PMOS is sized for that corner.
-XMIPN   cbp   p1dt  vinp  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMIPP   cbp   p1db  vinp  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMINN   cbn   p1dt  vinn  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMINP   cbn   p1db  vinn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
+* so both are lvt and the PMOS is sized for that corner. Every switch below
+* is one long finger, as drawn, because the extraction keeps each finger as
+* a device and each one slows the whole-modulator transients.
+XMIPN   cbp   p1dt  vinp  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMIPP   cbp   p1db  vinp  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMINN   cbn   p1dt  vinn  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMINP   cbn   p1db  vinn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * ----------------------------------------------------------------------------
 * Reference switches, p2d
@@ -127,12 +129,12 @@ XMINP   cbn   p1db  vinn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
 * Single devices, not transmission gates: an NMOS has 0.4 V of gate drive at
 * vrefp and a PMOS adds little at vrefn, so the other half would only add
 * gate charge.
-XMRPP   cbp   gpp   vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15  nf=2
-+ as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMRPP   cbp   gpp   vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15
++ as=4.06 ad=4.06 ps=28.58 pd=28.58
 XMRPN   cbp   gnp   vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMRNP   cbn   gpn   vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15  nf=2
-+ as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMRNP   cbn   gpn   vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15
++ as=4.06 ad=4.06 ps=28.58 pd=28.58
 XMRNN   cbn   gnn   vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 
@@ -143,41 +145,23 @@ XMRNN   cbn   gnn   vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 * PMOS sized for ss_1v7_m40c. The NMOS halves mainly cancel clock charge.
 
 * p1, top plates to vcm
-XMTCPN  ctp   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTCPP  ctp   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMTCNN  ctn   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTCNP  ctn   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
+XMTCPN  ctp   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTCPP  ctp   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMTCNN  ctn   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTCNP  ctn   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * p2, top plates to summing nodes
-XMTSPN  ctp   p2t   sump  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTSPP  ctp   p2b   sump  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMTSNN  ctn   p2t   sumn  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTSNP  ctn   p2b   sumn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWP1B   p1b   vss   5f
-CWP1T   p1t   vss   5f
-CWP1DB  p1db  vss   5f
-CWP1DT  p1dt  vss   5f
-CWP2B   p2b   vss   5f
-CWP2T   p2t   vss   5f
-CWP2DB  p2db  vss   5f
-CWP2DT  p2dt  vss   5f
-CWDB    db    vss   5f
-CWDT    dt    vss   5f
-CWGPP   gpp   vss   5f
-CWGPN   gpn   vss   5f
-CWGNP   gnp   vss   5f
-CWGNN   gnn   vss   5f
+XMTSPN  ctp   p2t   sump  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTSPP  ctp   p2b   sump  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMTSNN  ctn   p2t   sumn  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTSNP  ctn   p2b   sumn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 .ends sw1

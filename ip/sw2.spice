@@ -21,9 +21,10 @@ XMB1BP  p1t   p1b   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4    l=0.15
 XMB1BN  p1t   p1b   vss   vss   sky130_fd_pr__nfet_01v8      w=2    l=0.15
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* p1d to input and DAC reset switches, six large PMOS gates
-XMB2AP  p1db  p1d   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8    l=0.15  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
+* p1d to input and DAC reset switches, six large PMOS gates. The first
+* PMOS is one 8 um finger, as drawn.
+XMB2AP  p1db  p1d   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8    l=0.15
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMB2AN  p1db  p1d   vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=0.15
 + as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMB2BP  p1dt  p1db  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6    l=0.15
@@ -161,47 +162,49 @@ XMGH2N  g2nn  p2db  vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15
 * Input switches, p1d
 * ----------------------------------------------------------------------------
 * The worst point is near 0.9 V at ss_1v7_m40c, where both halves are weak,
-* so both are lvt and the PMOS is sized for that corner.
-XMIPN   bsp   p1dt  v1p   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMIPP   bsp   p1db  v1p   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMINN   bsn   p1dt  v1n   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMINP   bsn   p1db  v1n   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
+* so both are lvt and the PMOS is sized for that corner. Every switch below
+* is one long finger, as drawn, because the extraction keeps each finger as
+* a device and each one slows the whole-modulator transients.
+XMIPN   bsp   p1dt  v1p   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMIPP   bsp   p1db  v1p   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMINN   bsn   p1dt  v1n   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMINP   bsn   p1db  v1n   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * ----------------------------------------------------------------------------
 * Bottom-plate switches to vcm
 * ----------------------------------------------------------------------------
 
 * p1d, DAC capacitors to vcm
-XMC1PN  b1p   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMC1PP  b1p   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMC1NN  b1n   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMC1NP  b1n   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMC2PN  b2p   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMC2PP  b2p   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMC2NN  b2n   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMC2NP  b2n   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
+XMC1PN  b1p   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMC1PP  b1p   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMC1NN  b1n   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMC1NP  b1n   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMC2PN  b2p   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMC2PP  b2p   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMC2NN  b2n   p1dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMC2NP  b2n   p1db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * p2d, sampling capacitors to vcm
-XMCSPN  bsp   p2dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMCSPP  bsp   p2db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMCSNN  bsn   p2dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMCSNP  bsn   p2db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
+XMCSPN  bsp   p2dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMCSPP  bsp   p2db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMCSNN  bsn   p2dt  vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMCSNP  bsn   p2db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * ----------------------------------------------------------------------------
 * Reference switches, p2d
@@ -211,22 +214,22 @@ XMCSNP  bsn   p2db  vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
 * gate charge.
 
 * Cd1 by d1
-XMR1PP  b1p   g1pp  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15  nf=2
-+ as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMR1PP  b1p   g1pp  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15
++ as=4.06 ad=4.06 ps=28.58 pd=28.58
 XMR1PN  b1p   g1np  vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMR1NP  b1n   g1pn  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15  nf=2
-+ as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMR1NP  b1n   g1pn  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15
++ as=4.06 ad=4.06 ps=28.58 pd=28.58
 XMR1NN  b1n   g1nn  vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * Cd2 by d2
-XMR2PP  b2p   g2pp  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15  nf=2
-+ as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMR2PP  b2p   g2pp  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15
++ as=4.06 ad=4.06 ps=28.58 pd=28.58
 XMR2PN  b2p   g2np  vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMR2NP  b2n   g2pn  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15  nf=2
-+ as=2.03 ad=2.03 ps=14.58 pd=14.58
+XMR2NP  b2n   g2pn  vrefp vdd   sky130_fd_pr__pfet_01v8      w=14   l=0.15
++ as=4.06 ad=4.06 ps=28.58 pd=28.58
 XMR2NN  b2n   g2nn  vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 
@@ -237,47 +240,23 @@ XMR2NN  b2n   g2nn  vrefn vss   sky130_fd_pr__nfet_01v8      w=5    l=0.15
 * PMOS sized for ss_1v7_m40c. The NMOS halves mainly cancel clock charge.
 
 * p1, top plates to vcm
-XMTCPN  ctp   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTCPP  ctp   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMTCNN  ctn   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTCNP  ctn   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
+XMTCPN  ctp   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTCPP  ctp   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMTCNN  ctn   p1t   vcm   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTCNP  ctn   p1b   vcm   vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * p2, top plates to summing nodes
-XMTSPN  ctp   p2t   sump  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTSPP  ctp   p2b   sump  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-XMTSNN  ctn   p2t   sumn  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42  nf=2
-+ as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTSNP  ctn   p2b   sumn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35  nf=4
-+ as=3.48 ad=3.48 ps=25.16 pd=25.16
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWP1B   p1b   vss   5f
-CWP1T   p1t   vss   5f
-CWP1DB  p1db  vss   5f
-CWP1DT  p1dt  vss   5f
-CWP2B   p2b   vss   5f
-CWP2T   p2t   vss   5f
-CWP2DB  p2db  vss   5f
-CWP2DT  p2dt  vss   5f
-CWD1B   d1b   vss   5f
-CWD1T   d1t   vss   5f
-CWD2B   d2b   vss   5f
-CWD2T   d2t   vss   5f
-CWG1PP  g1pp  vss   5f
-CWG1PN  g1pn  vss   5f
-CWG1NP  g1np  vss   5f
-CWG1NN  g1nn  vss   5f
-CWG2PP  g2pp  vss   5f
-CWG2PN  g2pn  vss   5f
-CWG2NP  g2np  vss   5f
-CWG2NN  g2nn  vss   5f
+XMTSPN  ctp   p2t   sump  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTSPP  ctp   p2b   sump  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
+XMTSNN  ctn   p2t   sumn  vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.42
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMTSNP  ctn   p2b   sumn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=24   l=0.35
++ as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 .ends sw2
