@@ -289,6 +289,82 @@ trim and the logic flow.
    and 100 um puts it at 4.29 mV and this crossing at 5.24 mV, so the span
    itself must shrink, in the CMFB.
 
+6.10 Contact spacing on shared guard-ring sides of the bias cell
+   Where guard rings of different heights were abutted in the bias cell
+   (the resistor against XMNCP, XMCP1 against XMCP2), their contact rows did
+   not line up on the shared side, and the KLayout deck reported 93 licon.2
+   errors. Such rings now stand 0.5 um apart.
+
+6.11 Bias ports shorted to the substrate
+   With the gate contact on one side only, the device generator leaves
+   0.475 um between ring and diffusion on the other side, where the script
+   had assumed 0.785 and 0.835 um on both. The gate bars of XMS2, XMS3A and
+   XMS3B landed on the ring rails and shorted vbn and vcn to vss and vdd in
+   LVS. The placement now takes the margin of each side.
+
+6.12 Metal1 spacing at abutted ring tops
+   The metal1 of adjacent ring tops in the bias cell stood 0.05 um apart
+   (m1.2). The rings now carry metal1 on their bottom side only, which the
+   painted rail joins.
+
+6.13 vcp 2 mV low with XMCP2 as one finger
+   Drawn as one 17 um finger in place of two of 8.5 um, XMCP2 put vcp 2 mV
+   low, because the current density at a given gate voltage falls with
+   finger width. The finger is 17.3 um, which holds vcp within 0.8 mV of the
+   two-finger device at every corner (an operating-point deck at each
+   corner, schematic against extraction).
+
+6.14 Bias resistor width
+   The generator draws res_high_po only in widths of 0.35, 0.69, 1.41, 2.85
+   and 5.73 um, so the 1 um resistor could not be drawn. It is two
+   res_high_po_1p41 segments of 5.68 um in series between two shorted dummy
+   segments, each segment with its own head resistance, which holds the
+   bias current within 0.05% of the single resistor's (80.47 against
+   80.51 uA at tt_1v8_27c, schematic against extraction).
+
+6.15 Switch cells with no via cuts
+   The first switch cells painted via2 and via3 at the 0.2 um cut size, and
+   Magic wrote no cuts to the GDS, so LVS of sw1 saw 180 nets against 36.
+   Magic draws these vias at 0.28 and 0.32 um and makes the cut from that
+   size. They are painted at those sizes now.
+
+6.16 N-well notches between PMOS rings
+   The wells that joined neighbouring PMOS rings in the switch cells
+   stopped 0.075 um below the tops of the device wells, which broke
+   nwell.2a (21 in KLayout, 25 in Magic) and Magic's hvi.5 (45). The joints
+   now stand only in the gaps between rings and reach the lower well's top
+   exactly.
+
+6.17 vdd and vss shorted through the substrate in sw1
+   A sign error put the ring ties of the right half of sw1 on the rails of
+   the left half. LVS reported vdd and vss shorted through the substrate
+   net, while their metal stayed apart, so a metal-only trace showed
+   nothing. The routing was cut band by band until the short went, and the
+   sign was corrected.
+
+6.18 Separate wells under the comparator's wide PMOS
+   The generator's own wells under the 3 um output drivers and the 4 um
+   strobe PMOS reached below the comparator's row-wide nwell and stood
+   0.29 um apart from it (nwell.2a, hvi.5). A second nwell rectangle now
+   covers them.
+
+6.19 Comparator offset of -1.2 mV on the first extraction
+   On the first drawn comparator xp carried 6.7 fF against 7.1 fF on xn,
+   and the tail coupled 1.28 fF to xp against 1.77 fF to xn. The tail drain
+   of each A finger sat next to the xn drain of the B finger, the tail
+   riser crossed the xn strap only, and the xn riser was 2 um longer. At
+   tt_1v8_27c the first strobe of ``comp_decide`` then fell on the other
+   side of the trip point, so the bench printed no decision time. The drains
+   were turned so that those of A and B face each other, the tail runs
+   across both straps, the risers are equal, and vss straps lie over the
+   dummies on both sides of the drain straps. xp and xn now read 7.45 fF
+   each and the offset -0.25 mV (``signoff run signoff/comparator.toml``).
+
+6.20 xp shorted to xn by a shield strap
+   The first upper vss strap of the comparator crossed the metal2 risers of
+   xp and xn, and the extraction failed. The straps were shortened, and end
+   clear of the risers by the metal2 spacing.
+
 7 Model, trim and logic flow
 ============================
 
