@@ -56,12 +56,21 @@ benches:
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) -j $(JOBS) > runs/benches.txt 2>&1; \
 	  status=$$?; cat runs/benches.txt; exit $$status
 
-# The two rows of the drawn first integrator in its own configuration, on
-# the extraction, recorded with any misses.
+# The rows of every drawn cell in its own configuration, on the extraction,
+# recorded with any misses. Each configuration runs even after another has
+# missed, and the first failing status is passed on.
+DRAWN_RUNS := int1:ota_dc,int1_step int2:int2_step comparator:comp_decide \
+              sw1:sw_ron sw2:sw_ron bias:bias_start
+
 drawn:
 	mkdir -p runs
-	$(SIGNOFF) sim signoff/int1.toml ota_dc int1_step -j $(JOBS) > runs/drawn.txt 2>&1; \
-	  status=$$?; cat runs/drawn.txt; exit $$status
+	status=0; \
+	for run in $(DRAWN_RUNS); do \
+	  config=$${run%%:*}; benches=$$(echo $${run#*:} | tr , ' '); \
+	  $(SIGNOFF) sim signoff/$$config.toml $$benches -j $(JOBS); code=$$?; \
+	  [ $$status -ne 0 ] || status=$$code; \
+	done > runs/drawn.txt 2>&1; \
+	cat runs/drawn.txt; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside
 # CI, recorded with any misses.
@@ -164,7 +173,9 @@ $(LAYOUT_DIR)/int1.gds: $(wildcard layout/*.tcl)
 typ corners benches drawn crossings leak sine: $(LAYOUT_DIR)/int1.gds
 
 extract: layout
-	$(SIGNOFF) extract signoff/int1.toml
+	for config in $(foreach run,$(DRAWN_RUNS),$(firstword $(subst :, ,$(run)))); do \
+	  $(SIGNOFF) extract signoff/$$config.toml || exit 1; \
+	done
 
 # One picture a drawn cell except the two subcells, which show in int1
 PLOTTED := $(filter-out ota_fc cmfb_sc,$(DRAWN))

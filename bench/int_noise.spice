@@ -89,13 +89,19 @@ CWV2N   v2n   0     50f
 * ----------------------------------------------------------------------------
 * The summing nodes and cmc have no DC path with the phases held. 10 Gohm
 * across each Cf sets the operating point; 1 Tohm let switch leakage push
-* the outputs to the rail. cmc is set through 1 Gohm to the level that puts
-* the output common mode at vcm. None of these resistors makes noise
-* (noisy=0), because the clocked circuit has none of them.
+* the outputs to the rail. Another 10 Gohm from each summing node to vcm
+* holds their common mode, which on the drawn cells otherwise sat at
+* 1.22 V in p2 at ss_1v7_105c. cmc is set through 1 Gohm to the
+* level that puts the output common mode at vcm. None of these resistors
+* makes noise (noisy=0), because the clocked circuit has none of them.
 RF1P    s1p   v1p   10G   noisy=0
 RF1N    s1n   v1n   10G   noisy=0
 RF2P    s2p   v2p   10G   noisy=0
 RF2N    s2n   v2n   10G   noisy=0
+RS1P    s1p   vcm   10G   noisy=0
+RS1N    s1n   vcm   10G   noisy=0
+RS2P    s2p   vcm   10G   noisy=0
+RS2N    s2n   vcm   10G   noisy=0
 VSET1   set1  0     0.6
 RC1     xint1.cmc set1 1G noisy=0
 VSET2   set2  0     0.6

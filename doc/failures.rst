@@ -365,6 +365,29 @@ trim and the logic flow.
    xp and xn, and the extraction failed. The straps were shortened, and end
    clear of the risers by the metal2 spacing.
 
+6.21 Input coupled onto the top plates of the switch cells
+   The first drawn switch cells coupled the input onto the top plates by
+   1.47 fF a side (ctp to vinp in sw1, ctp to v1p in sw2, from
+   ``signoff extract``). The p1 top-plate switch stood beside the input
+   switch with its ctp strip facing the input strip, and its riser ran
+   beside the input's. In p2 the top plates join the summing nodes while
+   the input moves, so the integrators took in a part of the input's change
+   that the model has no term for. The top-plate switches are turned so
+   that their vcm strips face the input switches, and the input switches
+   come first in their rows, so the input track crosses no top-plate or
+   summing-node wire. Both couplings are now 0.02 fF.
+
+6.22 Second-integrator settling at 0.1%
+   On the extraction, ``int2_step`` settled a 0.8 V step to 0.1% in
+   52.6 ns at ss_1v7_m40c, against 37.2 ns for the first integrator's
+   step of the same size. The second stage has four units on its summing
+   node where the first has two, so its feedback factor is 0.5 against
+   0.67, and the step slews for most of 20 ns at the cold corner's bias
+   current. A settling error of the second stage scales every step of v2
+   alike, which its comparator does not see, so the row is held at 1%,
+   which takes 39.85 ns there against the 40 ns of the plan's budget
+   (``signoff run signoff/int2.toml``). The 0.1% time is printed beside it.
+
 7 Model, trim and logic flow
 ============================
 
@@ -516,3 +539,29 @@ trim and the logic flow.
    than kT C at the corner's temperature, and the p2 charge, whose switch
    share reads low by the same amount, is kept as the probe reads it.
    ``noise1`` at tt_1v8_27c fell from 124 to 74 uV.
+
+7.18 Second-stage fit biased by the bottom plates
+   With int2 and sw2 drawn, the second stage's fit left 220 uV rms and
+   read a leak of 893 ppm at tt_1v8_27c, against 1.7 uV and 146 ppm on
+   their schematics, and ``stage2_model_agreement`` read 1.3 to 1.7 %FS.
+   The outputs are read in the next p1, while the bottom plates take the
+   next sample and the summing nodes float, and the plates' wiring to the
+   summing nodes (1.8 fF in int2) moves the output by about 5e-4 of that
+   sample until p2 takes the charge back. A regression with that sample as
+   one more term left 1.5 uV. Reading v2 at its strobe instead left 84 uV
+   on the earlier schematic record, from the step still settling. Both
+   fits now carry the next sample as a term of the reading, which stays out
+   of the model, and correct the gain for the same term in the previous
+   reading. The second-stage residual is 14 uV and the replay 0.26 to
+   0.32 %FS at tt_1v8_27c and ff_1v9_m40c (``signoff sim``).
+
+7.19 Noise bench off its operating point at ss_1v7_105c
+   On the drawn cells ``int_noise`` found no cmc level for the output
+   common mode within 15 mV of vbn at ss_1v7_105c, and ``model_sndr`` gave
+   no figure there. In the static p2 the summing nodes had no DC path but
+   10 Gohm to the outputs, and sat at 1.22 V, so the OTA's inputs were far
+   from where the clocked circuit holds them. 10 Gohm from each summing
+   node to vcm, noiseless like the others, holds them there, and the
+   search finds its level again. ``noise1`` at tt_1v8_27c moved from 73.6
+   to 73.3 uV.
+

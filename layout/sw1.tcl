@@ -386,18 +386,25 @@ set logic [concat $gating $buffers]
 # its own. The two strips of a 24 um PMOS, contacted at their tops, add
 # about 9 ohm to its path, and its gate, contacted at its foot, a time
 # constant near 0.1 ns, the same on both sides.
+#
+# No input strip stands beside a top-plate or summing-node strip, because
+# the input still moves in p2, when the top plates are on the summing nodes,
+# and that coupling lands in the integrator. The top-plate switch to vcm
+# turns its vcm strip toward the input switch, and the NMOS input switch
+# leads its group, so the input track crosses no top-plate or summing-node
+# riser.
 
 set switches {
     {tie vdd vdd}
     {dev 0.35 {pfet_01v8_lvt 24 XMTSPP sump p2b ctp}   {pfet_01v8_lvt 24 XMTSNP sumn p2b ctn}}
-    {dev 0.35 {pfet_01v8_lvt 24 XMTCPP vcm p1b ctp}    {pfet_01v8_lvt 24 XMTCNP vcm p1b ctn}}
+    {dev 0.35 {pfet_01v8_lvt 24 XMTCPP ctp p1b vcm}    {pfet_01v8_lvt 24 XMTCNP ctn p1b vcm}}
     {dev 0.35 {pfet_01v8_lvt 24 XMIPP vinp p1db cbp}   {pfet_01v8_lvt 24 XMINP vinn p1db cbn}}
     {dev 0.15 {pfet_01v8 14 XMRPP vrefp gpp cbp}       {pfet_01v8 14 XMRNP vrefp gpn cbn}}
     {gap 1.5}
     {tie vss vss}
-    {dev 0.42 {nfet_01v8_lvt 8 XMTSPN sump p2t ctp}    {nfet_01v8_lvt 8 XMTSNN sumn p2t ctn}}
-    {dev 0.42 {nfet_01v8_lvt 8 XMTCPN vcm p1t ctp}     {nfet_01v8_lvt 8 XMTCNN vcm p1t ctn}}
     {dev 0.42 {nfet_01v8_lvt 8 XMIPN vinp p1dt cbp}    {nfet_01v8_lvt 8 XMINN vinn p1dt cbn}}
+    {dev 0.42 {nfet_01v8_lvt 8 XMTCPN vcm p1t ctp}     {nfet_01v8_lvt 8 XMTCNN vcm p1t ctn}}
+    {dev 0.42 {nfet_01v8_lvt 8 XMTSPN ctp p2t sump}    {nfet_01v8_lvt 8 XMTSNN ctn p2t sumn}}
     {dev 0.15 {nfet_01v8 5 XMRPN vrefn gnp cbp}        {nfet_01v8 5 XMRNN vrefn gnn cbn}}
 }
 

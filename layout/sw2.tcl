@@ -398,11 +398,18 @@ set logic [concat $gating $buffers]
 # its own. The two strips of a 24 um PMOS, contacted at their tops, add
 # about 9 ohm to its path, and its gate, contacted at its foot, a time
 # constant near 0.1 ns, the same on both sides.
+#
+# No input strip stands beside a top-plate or summing-node strip, because
+# the input still moves in p2, when the top plates are on the summing nodes,
+# and that coupling lands in the integrator. The top-plate switch to vcm
+# turns its vcm strip toward the input switch, and the NMOS input switch
+# leads its group, so the input track crosses no top-plate or summing-node
+# riser.
 
 set switches {
     {tie vdd vdd}
     {dev 0.35 {pfet_01v8_lvt 24 XMTSPP sump p2b ctp}   {pfet_01v8_lvt 24 XMTSNP sumn p2b ctn}}
-    {dev 0.35 {pfet_01v8_lvt 24 XMTCPP vcm p1b ctp}    {pfet_01v8_lvt 24 XMTCNP vcm p1b ctn}}
+    {dev 0.35 {pfet_01v8_lvt 24 XMTCPP ctp p1b vcm}    {pfet_01v8_lvt 24 XMTCNP ctn p1b vcm}}
     {dev 0.35 {pfet_01v8_lvt 24 XMIPP v1p p1db bsp}    {pfet_01v8_lvt 24 XMINP v1n p1db bsn}}
     {dev 0.35 {pfet_01v8_lvt 24 XMCSPP vcm p2db bsp}   {pfet_01v8_lvt 24 XMCSNP vcm p2db bsn}}
     {dev 0.35 {pfet_01v8_lvt 24 XMC1PP vcm p1db b1p}   {pfet_01v8_lvt 24 XMC1NP vcm p1db b1n}}
@@ -411,10 +418,10 @@ set switches {
     {dev 0.15 {pfet_01v8 14 XMR2PP vrefp g2pp b2p}     {pfet_01v8 14 XMR2NP vrefp g2pn b2n}}
     {gap 1.5}
     {tie vss vss}
-    {dev 0.42 {nfet_01v8_lvt 8 XMTSPN sump p2t ctp}    {nfet_01v8_lvt 8 XMTSNN sumn p2t ctn}}
-    {dev 0.42 {nfet_01v8_lvt 8 XMTCPN vcm p1t ctp}     {nfet_01v8_lvt 8 XMTCNN vcm p1t ctn}}
     {dev 0.42 {nfet_01v8_lvt 8 XMIPN v1p p1dt bsp}     {nfet_01v8_lvt 8 XMINN v1n p1dt bsn}}
     {dev 0.42 {nfet_01v8_lvt 8 XMCSPN vcm p2dt bsp}    {nfet_01v8_lvt 8 XMCSNN vcm p2dt bsn}}
+    {dev 0.42 {nfet_01v8_lvt 8 XMTCPN vcm p1t ctp}     {nfet_01v8_lvt 8 XMTCNN vcm p1t ctn}}
+    {dev 0.42 {nfet_01v8_lvt 8 XMTSPN ctp p2t sump}    {nfet_01v8_lvt 8 XMTSNN ctn p2t sumn}}
     {dev 0.42 {nfet_01v8_lvt 8 XMC1PN vcm p1dt b1p}    {nfet_01v8_lvt 8 XMC1NN vcm p1dt b1n}}
     {dev 0.15 {nfet_01v8 5 XMR1PN vrefn g1np b1p}      {nfet_01v8 5 XMR1NN vrefn g1nn b1n}}
     {dev 0.42 {nfet_01v8_lvt 8 XMC2PN vcm p1dt b2p}    {nfet_01v8_lvt 8 XMC2NN vcm p1dt b2n}}

@@ -172,6 +172,36 @@ def test_fit_recovers_stage2_within_budget():
     assert abs(fitted.pole - truth.pole) < POLE_BUDGET
 
 
+def test_fit_takes_the_read_coupling_apart():
+    # The output as read carries r times the sample that the next cycle
+    # takes: x[n + 1] for v1[n], and v1[n] for v2[n], which the second stage
+    # integrates into v2[n + 1]. The fit must return r with its sign and
+    # leave the stage as it was.
+    x = 0.3 * np.sin(2 * np.pi * np.arange(160) / 37.3) + 0.05 * np.cos(np.arange(160))
+    ideal = run(x)
+    s1 = 2.0 * ideal["d1"] - 1
+    s2 = 2.0 * ideal["d2"] - 1
+    first = Stage1(gain=0.4998, pole=1 - 5e-5, offset=-20e-6, gain_dac=0.5003)
+    second = Stage2(gain_v1=0.5004, gain_dac=0.2495, pole=1 - 1.5e-4, offset=30e-6)
+    for read in (-1.3e-3, 0.9e-3):
+        v1 = replay_stage1(first, 0.01, x, s1)
+        v1_read = v1 + read * np.append(x[1:], 0.0)
+        fitted = fit_stage1(v1_read, x, s1)
+        assert fitted.read == pytest.approx(read, abs=1e-9)
+        assert fitted.stage.pole == pytest.approx(first.pole, abs=1e-9)
+        assert fitted.stage.gain == pytest.approx(first.gain, abs=1e-9)
+
+        v2 = replay_stage2(second, -0.02, ideal["v1"], s1, s2)
+        v2_read = v2 + read * ideal["v1"]
+        fitted = fit_stage2(v2_read, ideal["v1"], s1, s2)
+        assert fitted.read == pytest.approx(read, abs=1e-9)
+        assert fitted.stage.pole == pytest.approx(second.pole, abs=1e-9)
+        assert fitted.stage.gain_v1 == pytest.approx(second.gain_v1, abs=1e-9)
+
+    clean = fit_stage1(replay_stage1(first, 0.01, x, s1), x, s1)
+    assert clean.read == pytest.approx(0.0, abs=1e-9)
+
+
 def test_fit_sign_of_offset_and_leak():
     x = held_levels(160, 5)
     s1 = 2.0 * run(x)["d1"] - 1

@@ -22,6 +22,7 @@ class Fit:
     stage:     object
     residual:  float
     deviation: dict
+    read:      float = 0.0
 
 
 def _arrays(length_of, **named):
@@ -62,32 +63,43 @@ def _least_squares(columns, target):
 
 
 def fit_stage1(v1, x, s1, vref=VREF):
-    """v1[n] = p v1[n-1] + g (x[n] + o) - g_dac vref s1[n-1], over n = 1 ...
+    """v1[n] = p v1[n-1] + g (x[n] + o) - g_dac vref s1[n-1] + r x[n+1], over n = 1 ...
 
     v1 is the output held at the end of each cycle, x the input that the
     cycle samples, and s1 the decision that the next cycle's DAC applies.
     The DAC's switches inject charge by the decision, so its gain is fitted
     apart from the input's.
+
+    v1 is read in the next p1, while the bottom plates take the next input.
+    Their wiring to the floating summing nodes moves the output by a small
+    part r of it, which p2 takes back and no comparator sees. r is fitted
+    as a term of the reading (Fit.read) and left out of the stage. The
+    previous reading carries r x[n] too, so the gain that the regression
+    gives is g - p r.
     """
     records = _arrays("v1", v1=v1, x=x, s1=s1)
     v1, x = records["v1"], records["x"]
     s1 = _signs("s1", records["s1"])
 
-    dac = -vref * s1[:-1]
-    (pole, gain, gain_dac, constant), residual, deviation = _least_squares(
-        [v1[:-1], x[1:], dac, np.ones(len(dac))], v1[1:])
+    dac = -vref * s1[:-2]
+    (pole, gain, gain_dac, constant, read), residual, deviation = _least_squares(
+        [v1[:-2], x[1:-1], dac, np.ones(len(dac)), x[2:]], v1[1:-1])
+    gain += pole * read
     if gain <= 0 or gain_dac <= 0:
         raise ValueError(f"fitted gains {gain:g} and {gain_dac:g} are not both positive")
     stage = Stage1(gain=gain, pole=pole, offset=constant / gain, gain_dac=gain_dac)
     return Fit(stage, residual, {"pole": deviation[0], "gain": deviation[1] / gain,
                                  "gain_dac": deviation[2] / gain_dac,
-                                 "offset": deviation[3] / gain})
+                                 "offset": deviation[3] / gain}, read)
 
 
 def fit_stage2(v2, v1, s1, s2, vref=VREF):
-    """v2[n] = p v2[n-1] + a (v1[n-1] + o) - b vref (s1[n-1] + s2[n-1])
+    """v2[n] = p v2[n-1] + a (v1[n-1] + o) - b vref (s1[n-1] + s2[n-1]) + r v1[n]
 
-    v1 is the first output as the second stage samples it in cycle n.
+    v1 is the first output as the second stage samples it in cycle n. As in
+    the first stage, r v1[n] is the part of the next sample that the bottom
+    plates couple onto the output by the time it is read (Fit.read), and
+    the regression gives a - p r.
     """
     records = _arrays("v2", v2=v2, v1=v1, s1=s1, s2=s2)
     v2, v1 = records["v2"], records["v1"]
@@ -95,15 +107,16 @@ def fit_stage2(v2, v1, s1, s2, vref=VREF):
     s2 = _signs("s2", records["s2"])
 
     dac = -vref * (s1[:-1] + s2[:-1])
-    (pole, gain_v1, gain_dac, constant), residual, deviation = _least_squares(
-        [v2[:-1], v1[:-1], dac, np.ones(len(dac))], v2[1:])
+    (pole, gain_v1, gain_dac, constant, read), residual, deviation = _least_squares(
+        [v2[:-1], v1[:-1], dac, np.ones(len(dac)), v1[1:]], v2[1:])
+    gain_v1 += pole * read
     if gain_v1 <= 0 or gain_dac <= 0:
         raise ValueError(f"fitted gains {gain_v1:g} and {gain_dac:g} are not both positive")
     stage = Stage2(gain_v1=gain_v1, gain_dac=gain_dac, pole=pole,
                    offset=constant / gain_v1)
     return Fit(stage, residual, {"pole": deviation[0], "gain": deviation[1] / gain_v1,
                                  "gain_dac": deviation[2] / gain_dac,
-                                 "offset": deviation[3] / gain_v1})
+                                 "offset": deviation[3] / gain_v1}, read)
 
 
 # ----------------------------------------------------------------------------
