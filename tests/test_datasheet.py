@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from hokanmash import datasheet
-from hokanmash.datasheet import InputError, config_rows, read_sine, write
+from hokanmash.datasheet import CONFIGS, LAYOUT_CELLS, InputError, config_rows, read_sine, write
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_1v8_27c", "ss_1v7_105c", "ss_1v7_m40c", "ff_1v9_m40c"]
@@ -45,7 +45,7 @@ def model_log(corner, trimmed):
 def signoff_tree(tmp_path, worst="ss_1v7_105c", not_run=(), drop=None):
     """The runs that a whole signoff run leaves, with every row met."""
     signoff = tmp_path / "signoff"
-    for config in ("hokan_mash", "int1"):
+    for config in CONFIGS:
         rows, _, _ = config_rows(ROOT, config)
         items = [{"name": name, "status": "pass",
                   "text": f"1.5 (row {name}) at {worst}; 4 values from 1 to 1.5"}
@@ -57,7 +57,7 @@ def signoff_tree(tmp_path, worst="ss_1v7_105c", not_run=(), drop=None):
                   for row in rows.values() if row.get("stretch")]
         report = {"verdict": "PASS", "not_run": list(not_run),
                   "checks": {"spec": {"status": "pass", "seconds": 900.0, "items": items}},
-                  "figures": {f"{cell}.{kind}": 100.0 for cell in ("ota_fc", "cmfb_sc", "int1")
+                  "figures": {f"{cell}.{kind}": 100.0 for cell in LAYOUT_CELLS
                               for kind in ("area_um2", "wiring_fF")}}
         run = signoff / config
         (run / "spec").mkdir(parents=True)
@@ -108,7 +108,7 @@ def test_rows_carry_signoff_texts_and_sources(project, tmp_path):
     line = next(line for line in text.splitlines() if line.startswith("| comparator_decision |"))
     assert "| schematic, signoff run signoff/hokan_mash.toml" in line
     line = next(line for line in text.splitlines() if line.startswith("| sndr_trimmed |"))
-    assert "model fitted on extracted int1" in line
+    assert "model fitted on the extracted integrators" in line
     line = next(line for line in text.splitlines() if line.startswith("| sndr_trimmed_stretch |"))
     assert f"| 72.5 dB at ss_1v7_105c | missed on the schematic (stretch) |" in line
     assert "every row is met" in text
@@ -186,3 +186,15 @@ def test_leak_record_known_answer_and_refusals(tmp_path):
         datasheet.read_leak(path)
     with pytest.raises(InputError, match="make leak"):
         datasheet.read_leak(tmp_path / "none.txt")
+
+
+def test_a_cell_without_layout_figures_fails(project, tmp_path):
+    signoff = signoff_tree(tmp_path)
+    for name in CONFIGS:
+        path = signoff / name / "report.json"
+        report = json.loads(path.read_text())
+        report["figures"].pop("sw2.area_um2")
+        path.write_text(json.dumps(report))
+    with pytest.raises(InputError, match="area of sw2"):
+        datasheet_text(project, signoff, tmp_path)
+

@@ -16,7 +16,9 @@ from .cancel import POLE_SCALE, cancel
 from .spectrum import spectrum_dbfs
 from .trim import CODES, read_capture
 
-CONFIGS      = ("hokan_mash", "int1")
+DRAWN        = ("int1", "int2", "comparator", "sw1", "sw2", "bias")
+CONFIGS      = ("hokan_mash",) + DRAWN
+LAYOUT_CELLS = ("ota_fc", "cmfb_sc") + DRAWN
 MODEL_BENCH  = "model_sndr"
 LEVEL_NAME   = re.compile(r"^sndr_m(\d+)dbfs_db$")
 FIGURE_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -187,7 +189,7 @@ def source_of(row, run, date, config):
     bench, figure = row["figure"].split(".")
     command = f"signoff run signoff/{config}.toml, {date}"
     if figure in MODEL_FIGURES:
-        return f"model fitted on extracted int1, {command}"
+        return f"model fitted on the extracted integrators, {command}"
     if bench.startswith("logic_"):
         return f"RTL and routed logic, {command}"
     drawn = extracted_cells(run, bench)
@@ -358,9 +360,12 @@ def write(root, signoff, out, plots=True):
              "typical corner. The source says whether the figure comes from the model, from "
              "schematics or from the extraction of the drawn cells that the bench holds.", "",
              results_table(rows["hokan_mash"], reports["hokan_mash"], run, "hokan_mash"), "",
-             "The drawn first integrator is signed by its own configuration, whose rows are "
-             "listed below.", "",
-             results_table(rows["int1"], reports["int1"], runs["int1"], "int1"), ""]
+             "Every drawn cell is also signed by a configuration of its own, on its extraction "
+             "at the same corners."]
+    for name in DRAWN:
+        text += ["", f"The rows of `signoff/{name}.toml` are listed below.", "",
+                 results_table(rows[name], reports[name], runs[name], name)]
+    text += [""]
 
     trim_rows = [(corner, f"{figures['leak1_ppm']:.0f}",
                   " and ".join(f"{value:.0f}" for value in leak.get(corner, ())) or "not run",
@@ -401,7 +406,7 @@ def write(root, signoff, out, plots=True):
                           f"{model.get('sndr_untrim_db', float('nan')):.2f}",
                           int(model.get("code", -1))))
     text += ["## 6 Transistor sine records", "",
-             "The whole modulator ran on transistors, with the first integrator extracted, under "
+             "The whole modulator ran on transistors, with its drawn cells extracted, under "
              "a -6 dBFS sine for 4,096 cycles after 40 of warm-up (`make sine`, recorded in "
              "`runs/sine.txt`, outside CI). Transient devices are silent in ngspice, so these "
              "records hold quantization and distortion but no thermal noise, while the model "
@@ -427,14 +432,22 @@ def write(root, signoff, out, plots=True):
     check_rows = [(name, check, f"{data['seconds']:.0f}") for name, report in reports.items()
                   for check, data in report["checks"].items()
                   if data.get("status") in ("pass", "fail", "open")]
+    layout_rows = []
+    for cell in LAYOUT_CELLS:
+        signed = next((name for name in DRAWN
+                       if f"{cell}.area_um2" in reports[name]["figures"]), None)
+        if signed is None:
+            raise InputError(f"no configuration gives the area of {cell}")
+        figures = reports[signed]["figures"]
+        layout_rows.append((cell, f"{figures[f'{cell}.area_um2']:.0f}",
+                            f"{figures[f'{cell}.wiring_fF']:.0f}", f"`signoff/{signed}.toml`"))
     text += ["## 7 Layout", "",
-             "The first integrator (OTA, CMFB and capacitor array) is drawn in Magic from the "
-             "kit's device generators.", "",
-             table(("Cell", "Area (um2)", "Extracted wiring (fF)"),
-                   [(cell, f"{reports['int1']['figures'][f'{cell}.area_um2']:.0f}",
-                     f"{reports['int1']['figures'][f'{cell}.wiring_fF']:.0f}")
-                    for cell in ("ota_fc", "cmfb_sc", "int1")]), "",
-             "![int1 layout](int1_layout.png)", ""]
+             "Every analog leaf cell is drawn in Magic from the kit's device generators, and "
+             "only the top level `modulator` is a schematic of wires with estimated loads. The "
+             "cells' areas and extracted wiring are listed below, from the configuration that "
+             "signs each.", "",
+             table(("Cell", "Area (um2)", "Extracted wiring (fF)", "Signed by"), layout_rows), ""]
+    text += [f"![{cell} layout]({cell}_layout.png)" for cell in DRAWN] + [""]
 
     text += ["## 8 Run times", "",
              "The wall times of the checks of each signoff run are listed below.", "",

@@ -33,7 +33,7 @@ cells are judged by `signoff`, and the parents are included by the benches.
 | `comparator` | StrongARM latch, buffer inverters, NAND SR latch, strobe inverter on p2d |
 | `bias` | beta multiplier with res_high_po and start-up, cascode bias legs |
 | `sw1`, `sw2` | bottom-plate sampling and 1-bit DAC switches, clock inverters and DAC gating |
-| `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2, Cf 4, Cd 1 a side); int1 is drawn (section 5) |
+| `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2 and Cf 4 a side, and Cd1 and Cd2 1 a side in int2) |
 | `modulator` | the whole analog circuit |
 | `rtl/mash_cancel.sv` | cancellation logic, y = 4096 (s1[n-1] + s2[n]) - (4096 - k) s2[n-1] |
 
@@ -289,71 +289,99 @@ exits non-zero. It runs in about 90 s on one core.
 
 ## 5 Layout
 
-The first integrator is drawn in Magic from the kit's device generators, one
-Tcl script a cell under `layout/`, and `make layout` writes the GDS of each
-under `build/layout/`. `ota_fc` and `cmfb_sc` are cells of their own, placed
-as subcells of `int1`, so `int2` runs on their extractions too. A drawn
-cell's schematic holds devices only, and the ports of a drawn cell are
-loaded at the level above.
+Every analog leaf cell is drawn in Magic from the kit's device generators,
+one Tcl script a cell under `layout/`, and `make layout` writes the GDS of
+each under `build/layout/`, each drawn in a folder of its own. `ota_fc` and
+`cmfb_sc` are cells of their own, placed as subcells of `int1` and `int2`.
+`layout/int2.tcl` sets the second integrator's array and plate nets and runs
+the script of `int1`, so the two differ only in their arrays. A drawn cell's
+schematic holds devices only, and its ports are loaded at the level above.
+Only `modulator`, the top level, stays a schematic of wires with estimated
+loads, so every bench of the whole modulator runs on the extractions.
 
 ![int1 layout](doc/int1_layout.png)
 
-The cells are described below. The OTA's fingers are long because Magic
-extracts every finger as a device, and with 10 to 20 um fingers its 206
-devices made every bench that holds it twice as slow as its schematic
-(design failures 6.7). Its 54 devices now cost a quarter of that, for 70%
-more area in int1, most of it beside the narrow upper rows.
+The cells are listed below with their sizes and device counts. Magic
+extracts every finger as a device, so the OTA, the bias mirrors and the big
+switches are drawn in long single fingers to keep the extracted device count
+near the schematic's (design failures 6.7). The comparator's extra devices
+are the second fingers of its common-centroid input pair and two dummies.
 
-| Cell | Size | Drawn as |
-|---|---|---|
-| `ota_fc` | 117.7 x 254.7 um | four rows in guard rings, mirrored about the centre but for the bias and supply trunks, in fingers of 40 to 60 um: input pair as an ABBA common-centroid quad with dummies, flanked by the tail halves; folding sources interdigitated ABBAABBA with dummies; PMOS cascodes; sinks interdigitated ABBA in the tail's 50 um fingers, with dummies, between the NMOS cascodes, and the compensation capacitors beside them |
-| `cmfb_sc` | 22.75 x 28.8 um | switch rows mirrored about the centre, sense and refresh capacitors above them, a vss shield between p1b and the refresh plates |
-| `int1` | 169.0 x 397.5 um | capacitor array above the OTA, CMFB to the OTA's right, port strip along the bottom |
+| Cell | Size | MOS devices, schematic and extracted | Drawn as |
+|---|---|---|---|
+| `ota_fc` | 117.7 x 254.7 um | 11 and 54 | four rows in guard rings, mirrored about the centre but for the bias and supply trunks, in fingers of 40 to 60 um: input pair as an ABBA common-centroid quad with dummies, flanked by the tail halves; folding sources interdigitated ABBAABBA with dummies; PMOS cascodes; sinks interdigitated ABBA in the tail's 50 um fingers, with dummies, between the NMOS cascodes, and the compensation capacitors beside them |
+| `cmfb_sc` | 22.75 x 28.8 um | 16 and 16 | switch rows mirrored about the centre, sense and refresh capacitors above them, a vss shield between p1b and the refresh plates |
+| `int1` | 169.0 x 397.5 um | 70 extracted | capacitor array above the OTA, CMFB to the OTA's right, port strip along the bottom |
+| `int2` | 175.0 x 439.2 um | 70 extracted | as int1, with a 4 x 4 array and six buses a side |
+| `comparator` | 43.4 x 26.3 um | 33 and 37 | StrongARM input pair as D A B B A D in 4 um fingers, drains of A and B facing; latch, reset devices and buffers mirrored about the axis; SR latch, output drivers and strobe inverter continuing the two rows to the right |
+| `sw1` | 101.2 x 71.6 um | 52 and 52 | p side left of the axis and n side its mirror image; clock buffers and DAC gating in one row at the bottom, each inverter's PMOS and NMOS at mirror places; a vss track between the clock band and the switch row, and another under the summing-node and top-plate tracks at the top |
+| `sw2` | 150.2 x 85.6 um | 88 and 88 | as sw1, with the second DAC's gating and switches |
+| `bias` | 49.6 x 78.8 um | 17 and 17 | NMOS row with the resistor block, XMNCP and the common-centroid quad XMN2A, XMN2B, XMN1, XMN2C, XMN2D, then the cascode legs and the start-up; PMOS row with XMP1, XMP2 (the diode, in the middle) and XMPCN side by side, then XMCP1, XMCP2 and the start-up pair |
 
-The capacitor array holds the 12 active 0.5 pF units in a 4 x 3 grid inside
-a ring of 18 dummies, which are shorted and tied to vss. Every group's
-centroid lies at the centre of the array (rows from the top):
+The first integrator's array holds the 12 active 0.5 pF units in a 4 x 3
+grid inside a ring of 18 dummies, which are shorted and tied to vss, and the
+second's holds 16 in a 4 x 4 grid inside 20. Every group's centroid lies at
+the centre of its array (rows from the top):
 
 ```
- SN  FP  FN  SP
- FN  FP  FN  FP
- SP  FP  FN  SN
+ int1               int2
+ SN  FP  FN  SP     SN  FN  FP  SP
+ FN  FP  FN  FP     FP  D2N D2P FN
+ SP  FP  FN  SN     FN  D1P D1N FP
+                    SP  FP  FN  SN
 ```
 
-S is a unit of Cs and F one of Cf, and P and N their side. The pattern maps
-onto itself when mirrored about its vertical axis with P and N exchanged, so
-the p nets leave on the left and the n nets on the right. The wiring of
-sump is the mirror image of that of sumn, except in the middle and top rows,
-where a unit's track must cross the whole array and the p and n tracks of
-the row lie at different heights. Top plates are reached by
-metal4 stubs and metal5 tracks, bottom plates by metal3 stubs and metal2
-tracks, in the channels between the rows, and each net has one vertical bus
-beside the array.
+S is a unit of Cs, F one of Cf and D1 and D2 the units of Cd1 and Cd2, and
+P and N their side. Each pattern maps onto itself when mirrored about its
+vertical axis with P and N exchanged, so the p nets leave on the left and
+the n nets on the right. Cd1 and Cd2 are one unit a side each, so they take
+the middle four places, where each side's pair has its centroid at the
+centre. Top plates are reached by metal4 stubs and metal5 tracks, bottom
+plates by metal3 stubs and metal2 tracks, in the channels between the rows,
+and each net has one vertical bus beside the array. In int2 one S unit of
+each side stands in the other side's half, so its outer rows cross four
+tracks in a channel and its channels are 3.3 um taller.
 
-The wiring capacitance that the extraction adds is listed below (`make
-extract`, `build/extracted/int1.spice`). Magic also counts the metal3 to
-metal4 overlap inside every MIM capacitor, which the capacitor's own top
-plate shields in silicon: 22 fF across each 0.5 pF unit and 51 fF across
-each compensation capacitor. The figures carry it, so they err on the slow
-side by that much.
+The resistor of the bias is two res_high_po_1p41 segments of 5.68 um in
+series between two shorted dummy segments (design failures 6.14). The
+switch cells need no dummies: their p and n halves extract exactly alike,
+the clocks reach the switch gates on metal4 from below and meet the
+summing-node and top-plate nets only inside the switches, and the input
+switches stand so that the input track crosses no top-plate or
+summing-node wire (design failures 6.21).
 
-| Net | Extracted | Of which |
-|---|---|---|
-| sump, sumn | 172.5, 174.9 fF | 92 fF to the outputs, 88 fF of it the overlap inside the four Cf units; 36 fF to vss; 22 fF to the OTA's folding node and tail |
-| outp, outn | 350.3, 342.5 fF | 154 and 152 fF to vss, 51 fF of it the overlap inside the compensation capacitor; 92 fF to the summing node; 23 fF to the folding node; 20 fF to vcp |
-| ctp, ctn | 75.1, 78.7 fF | 45 fF to the bottom plate, the overlap inside the two Cs units |
-| cmc | 69.9 fF | 37 fF to vss, 16 fF to the sink drains (sinkp, sinkn) |
+The wiring capacitance of the sensitive nets is listed below (`make
+extract`, `build/extracted/`). Magic also counts the metal3 to metal4
+overlap inside every MIM capacitor, which the capacitor's own top plate
+shields in silicon: 22 fF across each 0.5 pF unit and 51 fF across each
+compensation capacitor. The figures carry it, so they err on the slow side
+by that much. The p and n nets of the switch cells and the comparator agree
+within 0.1 fF.
 
-The times of the layout steps are given below: `make layout` from
-`/usr/bin/time`, the others as wall times of single-threaded checks in
-signoff's report of `signoff run signoff/int1.toml`.
+| Cell | Net | Extracted | Of which |
+|---|---|---|---|
+| `int1` | sump, sumn | 172.5, 174.9 fF | 92 fF to the outputs, 88 fF of it the overlap inside the four Cf units; 36 fF to vss; 22 fF to the OTA's folding node and tail |
+| `int1` | outp, outn | 350.3, 342.5 fF | 154 and 152 fF to vss, 51 fF of it the overlap inside the compensation capacitor; 92 fF to the summing node; 23 fF to the folding node; 20 fF to vcp |
+| `int1` | ctp, ctn | 75.1, 78.7 fF | 45 fF to the bottom plate, the overlap inside the two Cs units |
+| `int1`, `int2` | cmc | 69.9 fF | 37 fF to vss, 16 fF to the sink drains (sinkp, sinkn) |
+| `int2` | sump, sumn | 188.6, 190.6 fF | 92 fF to the outputs; 41 and 48 fF to vss; 1.8 and 2.0 fF to the sampling plates bsp and bsn (design failures 7.18) |
+| `int2` | outp, outn | 363.2, 352.7 fF | 159 and 160 fF to vss; 92 fF to the summing node; 8.7 and 8.5 fF to bsp and bsn |
+| `int2` | ctp, ctn | 150.5, 153.3 fF | 45 fF to bsp and 22 fF each to b1p and b2p, the overlap inside the four units on each top plate |
+| `comparator` | xp, xn | 7.4, 7.5 fF | 1.5 fF each to tail, 0.35 fF each to eval |
+| `comparator` | lp, ln | 7.3, 7.3 fF | 1.65 fF between them, 0.42 fF each to eval |
+| `sw1` | ctp, sump, cbp | 23.6, 14.6, 24.9 fF | 0.02 fF from ctp to the input |
+| `sw2` | ctp, sump, bsp | 26.6, 16.8, 26.3 fF | 0.02 fF from ctp to the input |
+| `bias` | vbn, vbp, vcn, vcp | 52.2, 60.1, 30.8, 32.9 fF | 23 fF from vbp to vdd, 14 fF from vbn to vss |
 
-| Step | Time |
-|---|---|
-| `make layout`, three scripts | 4.3 s CPU |
-| DRC, KLayout deck and Magic's full rules, three cells | 15 to 26 s |
-| LVS, Magic and netgen, three cells | 5 to 6 s |
-| Extraction, capacitance only, three cells | 4 to 6 s |
+LAYOUT_TIMES
+
+The other cells are pictured below.
+
+![int2 layout](doc/int2_layout.png)
+![comparator layout](doc/comparator_layout.png)
+![sw1 layout](doc/sw1_layout.png)
+![sw2 layout](doc/sw2_layout.png)
+![bias layout](doc/bias_layout.png)
 
 ## 6 Use
 
@@ -371,10 +399,10 @@ The make targets are listed below.
 | `make trim CORNER=NAME` | the block fits, noise and model at one corner of the locked file, and the chosen code with the SNDR with and without it |
 | `make datasheet` | `doc/datasheet.md` and its model plots, from the last whole `signoff run` of each configuration (`make test` makes them), `runs/sine.txt` and `signoff/pending`; `SIGNOFF_RUNS=DIR` reads another tree's runs |
 | `make logic-flow` | the stock OpenROAD flow of the cancellation logic, and its violations and slack |
-| `make layout` | draws ota_fc, cmfb_sc and int1 into `build/layout/` |
-| `make extract` | draws them, then extracts them into `build/extracted/` (`signoff extract`) |
-| `make drawn` | `ota_dc` and `int1_step` on the extracted first integrator at every corner, in `signoff/int1.toml`, recorded in `runs/drawn.txt` |
-| `make layout-plot` | the picture of int1 in `doc/int1_layout.png` |
+| `make layout` | draws every cell into `build/layout/`, `make draw CELL=NAME` one of them |
+| `make extract` | draws them, then extracts every drawn cell into `build/extracted/` (`signoff extract`) |
+| `make drawn` | the rows of every drawn cell in its own configuration at every corner, recorded in `runs/drawn.txt` |
+| `make layout-plot` | the picture of each drawn cell but the OTA and CMFB in `doc/` |
 | `make test` | pytest, the layout, then `signoff run` whole on each configuration in `signoff/` |
 | `make logic-bench`, `make logic-reset` | the logic benches alone |
 
@@ -391,9 +419,10 @@ pytest and matplotlib, Magic, netgen, KLayout with its Python module
 (`$PYTHON_EXE`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and
 Yosys with its slang reader, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/hokan_mash.toml` runs every bench at
-every corner and holds each figure to the specification, and `signoff run
-signoff/int1.toml` signs the drawn first integrator: DRC, LVS, extraction and
-its two rows on the extraction. Only a last
+every corner on the extracted cells and holds each figure to the
+specification, and each drawn cell's own configuration (`signoff/int1.toml`,
+`int2`, `comparator`, `sw1`, `sw2` and `bias`) signs it: DRC, LVS,
+extraction and its rows on the extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
