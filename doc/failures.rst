@@ -565,3 +565,12 @@ trim and the logic flow.
    search finds its level again. ``noise1`` at tt_1v8_27c moved from 73.6
    to 73.3 uV.
 
+
+7.20 Drawn second-stage fault stopped its bench
+   Once int2 was drawn, the planted slip of one Cs2 unit a side had to be
+   drawn as well as entered, or the extraction no longer matched. Drawn
+   first on the Cd1 plates, it doubled Cd1, v2 reached 0.603 V in the fit
+   window, and ``model_sndr`` stopped on its range check at every corner,
+   which signoff counts as no catch. The unit is now drawn and entered as a
+   fifth Cf2 unit, which lowers both of the stage's gains and keeps v2 in
+   range.
