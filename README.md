@@ -40,45 +40,47 @@ cells are judged by `signoff`, and the parents are included by the benches.
 ## 2 Results
 
 The figures below come from a whole `signoff run` of each configuration on
-2026-12-22, the run that `make test` makes in CI. The first integrator and
-its OTA and CMFB are drawn (section 5), and every bench that holds them
-simulates their extraction by Magic, capacitance only, int2 included. The
-bias, the switches and the comparators are still schematics with junction
-areas and estimated wire loads. The source column says extracted where the
-bench holds the drawn cells, schematic where it holds none of them, and
-model where the figure comes from the model fitted on the extraction.
+2026-12-23, the run that `make test` makes in CI. Every analog leaf cell is
+drawn (section 5), and every bench of the modulator simulates the
+extractions by Magic, capacitance only, so the source column says extracted
+wherever a bench holds transistors, and model where the figure comes from
+the model fitted on the extractions. The benches run on ngspice's KLU
+solver, which gives the same figures as its default solver in a quarter
+less time (section 8).
 
 The table gives each row of the specification, its limit, and the worst
 figure over the four corners (tt_1v8_27c, ss_1v7_105c, ss_1v7_m40c,
-ff_1v9_m40c) with the corner where signoff found it. The change column gives
-the figure of the earlier drawing of the OTA, in 10 to 20 um fingers
-(design failures 6.7), where the row's figure moved.
+ff_1v9_m40c) with the corner where signoff found it. The last column gives
+the figure of the run before the comparators, switches, bias and second
+integrator were drawn, in which they were schematics with estimated wire
+loads, where the row's figure moved.
 
-| Row | Limit | Worst figure | Where | Source | Earlier drawing |
+| Row | Limit | Worst figure | Where | Source | Leaves as schematics |
 |---|---|---|---|---|---|
-| ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 64.1 dB | ss_1v7_105c | extracted int1 | 63.9 dB |
-| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 37.2 ns | ss_1v7_m40c | extracted int1 | 38.4 ns |
-| int_phase_margin, p2 | >= 60 deg | 65.5 deg | ff_1v9_m40c | extracted OTA and CMFB | 65.1 deg |
-| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.7 deg | ss_1v7_m40c | extracted OTA and CMFB | 88.9 deg |
-| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.23 us | ss_1v7_m40c, 1 us | extracted OTA as load | 1.28 us |
+| ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 64.1 dB | ss_1v7_105c | extracted | |
+| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 38.3 ns | ss_1v7_m40c | extracted | 37.2 ns |
+| int_phase_margin, p2 | >= 60 deg | 66.0 deg | ff_1v9_m40c | extracted | 65.5 deg |
+| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.6 deg | ss_1v7_m40c | extracted | 88.7 deg |
+| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.24 us | ss_1v7_m40c, 1 us | extracted | 1.23 us |
 | dc_error_typical | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted | |
 | dc_error | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted | |
-| dc_error_mismatch, 5 samples | <= 1 %FS | 0.16 %FS | tt_1v8_27c | extracted | 0.28 %FS |
-| power | <= 3 mW | 1.59 mW | tt_1v8_27c | extracted | 1.60 mW |
-| sndr_trimmed | >= 68 dB | 72.57 dB | tt_1v8_27c | model | 72.05 dB |
-| sndr_trimmed_stretch (printed) | >= 74 dB | 72.57 dB, missed | tt_1v8_27c | model | |
-| sndr_untrimmed (printed) | | 72.57 dB | tt_1v8_27c | model | |
-| model_agreement | <= 1 %FS | 0.33 %FS | ff_1v9_m40c | model against extracted | 0.30 %FS |
+| dc_error_mismatch, 5 samples | <= 1 %FS | 0.094 %FS | tt_1v8_27c | extracted | 0.16 %FS |
+| power | <= 3 mW | 1.62 mW | tt_1v8_27c | extracted | 1.59 mW |
+| sndr_trimmed | >= 68 dB | 72.64 dB | ss_1v7_m40c | model | 72.57 dB at tt_1v8_27c |
+| sndr_trimmed_stretch (printed) | >= 74 dB | 72.64 dB, missed | ss_1v7_m40c | model | |
+| sndr_untrimmed (printed) | | 72.64 dB | ss_1v7_m40c | model | 72.57 dB |
+| model_agreement | <= 1 %FS | 0.17 %FS | ss_1v7_m40c | model against extracted | 0.33 %FS at ff_1v9_m40c |
 | logic_bench | 0 failures | 0 | | RTL | |
 | logic_reset | 0 unknown | 0 | | RTL | |
 | logic_routing | 0 | 0 | | routed logic | |
 | logic_setup | >= 0 ns | 46.9 ns | | routed logic | |
 | logic_hold | >= 0 ns | 0.107 ns | | routed logic | |
 
-The model rows moved mostly with the corrected noise estimate and the
-trim's new measurement (section 3), not with the drawing. The datasheet,
-`doc/datasheet.md`, gives every row with signoff's own text and the plots of
-the model and of the transistor sine records.
+The model rows moved mostly with the fit's new term for the bottom plates'
+coupling at the moment of reading (design failures 7.18), which the drawn
+cells made larger. The datasheet, `doc/datasheet.md`, gives every row with
+signoff's own text and the plots of the model and of the transistor sine
+records.
 
 Every DC error is a whole number of steps of 1/3200 of full scale
 (0.031 %FS), the resolution of the sinc2 average of the bitstreams over its
@@ -96,29 +98,54 @@ budgets, and come from the same run.
 |---|---|---|---|---|
 | stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | extracted |
 | stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | extracted |
-| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.038 %FS | ff_1v9_m40c | extracted |
-| stage2_model_agreement, replay of v2 | <= 1 %FS | 0.058 %FS | ff_1v9_m40c | model against extracted |
-| replay_common_mode, cycle 40 of the replay | <= 5 mV | 3.63 mV | ss_1v7_m40c | extracted |
-| hold_phase_margin, p1 | >= 45 deg | 50.3 deg | ff_1v9_m40c | extracted OTA and CMFB |
-| gap_phase_margin, every switch open | >= 45 deg | 50.3 deg | ff_1v9_m40c | extracted OTA and CMFB |
-| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.39 mV | ff_1v9_m40c | extracted |
-| powerup_common_mode_ripple, worst cycle | <= 5 mV | 4.29 mV | ss_1v7_m40c | extracted |
+| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.096 %FS | ff_1v9_m40c | extracted |
+| stage2_model_agreement, replay of v2 | <= 1 %FS | 0.32 %FS | ff_1v9_m40c | model against extracted |
+| replay_common_mode, cycle 40 of the replay | <= 5 mV | 3.39 mV | ss_1v7_m40c | extracted |
+| hold_phase_margin, p1 | >= 45 deg | 50.7 deg | ff_1v9_m40c | extracted |
+| gap_phase_margin, every switch open | >= 45 deg | 50.7 deg | ff_1v9_m40c | extracted |
+| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.76 mV | ff_1v9_m40c | extracted |
+| powerup_common_mode_ripple, worst cycle | <= 5 mV | 4.12 mV | ss_1v7_m40c | extracted |
 | powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | tt_1v8_27c | extracted |
-| comparator_decision at 1 mV | <= 3 ns | 1.22 ns | ss_1v7_m40c | schematic |
-| comparator_sign | 0 | 0 | every corner | schematic |
-| comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -9.3 to +12.4 mV | tt_1v8_27c | schematic |
-| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.88 mV | tt_1v8_27c | extracted int1 |
-| int1_offset, without mismatch | within +-2 mV | -0.013 mV | ff_1v9_m40c | extracted int1 |
-| switch_ron | <= 1 kohm | 718 ohm | ss_1v7_m40c | schematic |
+| comparator_decision at 1 mV | <= 3 ns | 1.53 ns | ss_1v7_m40c | extracted |
+| comparator_sign | 0 | 0 | every corner | extracted |
+| comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -11.8 to +11.8 mV | tt_1v8_27c | extracted |
+| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.65 mV | tt_1v8_27c | extracted |
+| int1_offset, without mismatch | within +-2 mV | -0.020 mV | ff_1v9_m40c | extracted |
+| switch_ron | <= 1 kohm | 690 ohm | ss_1v7_m40c | extracted |
+
+Before the leaves were drawn, `stage2_model_agreement` read 0.058 %FS,
+`comparator_decision` 1.22 ns, `comparator_offset` -9.3 to +12.4 mV,
+`int1_offset_mismatch` 0.88 mV and `switch_ron` 718 ohm. The switches are
+single fingers now, which lowers their resistance by 4%, and the
+comparator's extracted wiring slows its decision.
+
+Each drawn cell is signed by its own configuration, with the rows below on
+its extraction alone, from the same run. The limits are the plan's budgets.
+
+| Configuration | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| `signoff/int1.toml` | ota_dc_gain | >= 60 dB | 64.1 dB | ss_1v7_105c |
+| `signoff/int1.toml` | int1_settling, 0.1% | <= 40 ns | 38.3 ns | ss_1v7_m40c |
+| `signoff/int2.toml` | int2_settling, 0.8 V step into 1% | <= 40 ns | 39.85 ns | ss_1v7_m40c |
+| `signoff/comparator.toml` | comparator_decision_drawn, 1 mV | <= 3 ns | 1.53 ns | ss_1v7_m40c |
+| `signoff/sw1.toml` | sw1_ron, largest path | <= 1 kohm | 690 ohm | ss_1v7_m40c |
+| `signoff/sw2.toml` | sw2_ron, largest path | <= 1 kohm | 690 ohm | ss_1v7_m40c |
+| `signoff/bias.toml` | bias_startup, 1 us and 100 us ramps | <= 5 us | 1.24 us | ss_1v7_m40c, 1 us |
+| `signoff/bias.toml` | bias_current | <= 110 uA | 82.0 uA | ss_1v7_105c |
+
+The second integrator's settling is held at 1% because a settling error of
+the second stage scales every step of v2 alike, which its comparator does
+not see. Its 0.1% time, printed beside it, is 52.4 ns at ss_1v7_m40c,
+where the step slews for most of 20 ns (design failures 6.22).
 
 int2 runs on the same ota_fc cell as int1, so `ota_dc` holds its gain too,
 and its loops are held by `int_loop` and `cmfb_loop`. These two benches open
-the loops of an undrawn copy of each stage (`bench/fixtures/`) around the
-extracted OTA and CMFB, whose summing nodes and outputs carry the
-schematic's wire estimate. The extraction of int1 adds more, which lowers
-the crossover, so the margins read there err low. The rows of the drawn
-first integrator are also held by its own configuration,
-`signoff/int1.toml`, where the same extraction gives the same figures.
+the loops of a copy of each stage's capacitor array (`bench/fixtures/`)
+around the extracted OTA, CMFB, switches and comparator, because a loop
+must be broken inside the integrator's cell. Their summing nodes and
+outputs carry the schematic's wire estimate of 80 fF, while the extraction
+of int1 and int2 adds more, which lowers the crossover, so the margins read
+there err low.
 
 `make corners`, `make benches` and `make drawn` run the same benches outside
 CI and keep their records in `runs/corners.txt`, `runs/benches.txt` and
@@ -128,30 +155,29 @@ CI and keep their records in `runs/corners.txt`, `runs/benches.txt` and
 
 Each block's shortest bench was also run once at the crossings of the
 specification's ranges (`make crossings`, recorded in `runs/crossings.txt`,
-extracted int1, OTA and CMFB as in the table above), outside CI. The
+on the extractions of every drawn cell, 2026-12-23), outside CI. The
 crossings are slow at both temperature ends with low resistance and
 capacitance (ss_1v7_m40c_rclo, ss_1v7_105c_rclo), fast and hot at the low
 supply (ff_1v7_105c), and fast with high resistance and capacitance at both
 temperature ends (ff_1v9_m40c_rchi, ff_1v9_105c_rchi).
 
 Every row of those benches was met at every crossing but one case. The
-lowest gain over +-0.7 V was 61.1 dB, at ss_1v7_105c_rclo, where the bias
-runs 1.5 times its typical current. The longest settling was 38.6 ns, at
+lowest gain over +-0.7 V was 61.2 dB, at ss_1v7_105c_rclo, where the bias
+runs 1.5 times its typical current. The longest settling was 38.8 ns, at
 ff_1v9_m40c_rchi, where the high-resistance bias runs low. The lowest hold
-and gap margins were 50.3 degrees, the largest DC error 0.063% of full
-scale and the largest power 2.23 mW.
+and gap margins were 50.7 degrees, the largest DC error 0.063% of full
+scale, the largest power 2.25 mW and the largest switch resistance 690 ohm.
 
-The case that misses: at ff_1v7_105c the output common mode of the first
-integrator stood 5.24 mV above vcm at the end of p2 of cycle 40, against
-the 5 mV check of `modulator_dc`, so the run gave no figures to its rows
-(its post step still printed a DC error of 0.000% of full scale and no
-decision against the sign of its integrator). Averaged over cycles 60 to
-200 the common mode there is +4.7 mV at the end of p2 and -1.7 mV at the
-end of p1. The difference between the phases grows with temperature (from
--2.9 mV at ss_1v7_m40c to +6.4 mV at ff_1v7_105c) and is the CMFB's, and
-moving the whole common mode down would push the power-up ripple at
-ss_1v7_m40c (4.29 mV) past its own 5 mV row. The case is listed here and in
-design failures 6.9, and no CI row reads it.
+The case that misses is the one seen before the leaves were drawn: at
+ff_1v7_105c the output common mode of the first integrator stood 5.38 mV
+above vcm at the end of p2 of cycle 40 (5.24 mV before), against the 5 mV
+check of `modulator_dc`, so the run gave no figures to its rows (its post
+step still printed a DC error of 0.000% of full scale and no decision
+against the sign of its integrator). The difference between the phases
+grows with temperature and is the CMFB's, and moving the whole common mode
+down would push the power-up ripple at ss_1v7_m40c (4.12 mV) past its own
+5 mV row. The case is listed here and in design failures 6.9, and no CI row
+reads it.
 
 ### 2.2 Sine input
 
@@ -194,7 +220,7 @@ The model (`model/hokanmash/modulator.py`) runs both loops a cycle at a time:
 with s = sign(v) from ideal comparators, and the cancellation of
 `model/hokanmash/cancel.py`, which is bit-exact with `rtl/mash_cancel.sv`.
 The parameters come from transistor runs at the corner that is judged, on
-the extracted first integrator, and are never typed in.
+the extracted cells, and are never typed in.
 
 - The fit run (`bench/int_fit.spice`, 108 cycles, the first 24 left out)
   drives the first integrator open loop from an ideal first-order loop run
@@ -204,7 +230,10 @@ the extracted first integrator, and are never typed in.
   a source through 100 ohm and closes its own loop through its comparator.
   Both outputs are read where they are held, just before the next p1
   opens. g1, b1, p1 and o1, and a2, b2, p2 and o2, are fitted by least
-  squares. Each integrator is g z^-1/(1 - p z^-1) on its input with an input
+  squares. By then the bottom plates hold the next sample, and their wiring
+  to the floating summing nodes has moved each output by about 5e-4 of it,
+  which p2 takes back. The fits carry that sample as a term of the reading,
+  which stays out of the model (design failures 7.18). Each integrator is g z^-1/(1 - p z^-1) on its input with an input
   offset, and its DAC enters with a gain of its own, because the DAC
   switches inject charge by the decision (design failures 7.14).
   The run stops if v1 or v2 leaves +-0.5 V, if either common mode is more
@@ -221,7 +250,7 @@ the extracted first integrator, and are never typed in.
   less than kT C at the corner's temperature. The phases add in power into
   e1 and e2, white and Gaussian from a fixed seed, and the in-band part of
   p2's noise (the OTA's flicker noise) is added at its own power, which
-  counts its white share twice and errs high. noise1 is 64 to 81 uV rms a
+  counts its white share twice and errs high. noise1 is 63 to 81 uV rms a
   cycle over the corners.
 - `model_replay` then runs the whole modulator on transistors for 240
   cycles under a -6 dBFS sine (39 kHz), checks the common mode at cycle 40,
@@ -236,27 +265,30 @@ the extracted first integrator, and are never typed in.
   chosen code for inputs from -60 to -1 dBFS.
 
 The first integrator leaks because its OTA's gain is finite, and the trim
-exists for that leak. The fit reads it at 45 ppm at tt_1v8_27c, 95 ppm at
-ss_1v7_105c, 86 ppm at ss_1v7_m40c and 1 ppm at ff_1v9_m40c, with standard
-errors of 17 to 21 ppm, all below the 244 ppm of one trim step, so the trim
-chooses code 0 at every corner. This is far below Cs/(Cf A0) from the DC
-gain that `ota_dc` reads (175 ppm at tt_1v8_27c). `int1_leak` (`make leak`,
-`runs/leak.txt`) shows why: it holds the first integrator at +-0.2, 0.4 and
-0.6 V with the DAC taking back what the input brings, and reads the
-integrator's own decay and its summing node. The decay agrees with the fit
-at every corner (39 to 46 ppm at tt_1v8_27c, 83 to 97 ppm at ss_1v7_105c,
-104 to 108 ppm at ss_1v7_m40c, -4 to +6 ppm at ff_1v9_m40c, rising by a few
-ppm from 0.2 to 0.6 V). At the end of p2 the OTA's input error is still
-rising toward its DC value, so its gain in place is about 75 dB at
-tt_1v8_27c, 7 dB above the DC gain, and the error that leaves with the
-sampling capacitors gives 81 to 110 ppm over the corners. The integrator
-loses about half of that at tt_1v8_27c, all of it at ss_1v7_m40c and none
-at ff_1v9_m40c. Tighter tolerances, Gear integration and the schematic in
-place of the extraction leave this within a few ppm, and the element that
-returns the rest of the charge was not found (design failures 7.16). The
-leak is not a function of the swing alone, so a trim on a part runs on the
-part's own capture. The distortion at -6 dBFS is outside the model, and the
-long sine runs on transistors (section 2.2) stand beside it.
+exists for that leak. The fit reads it at 25 ppm at tt_1v8_27c, 86 ppm at
+ss_1v7_105c, 71 ppm at ss_1v7_m40c and -62 ppm at ff_1v9_m40c, with
+standard errors of 3 to 5 ppm, all far below the 244 ppm of one trim step,
+so the trim chooses code 0 at every corner. This is far below Cs/(Cf A0)
+from the DC gain that `ota_dc` reads (175 ppm at tt_1v8_27c). `int1_leak`
+(`make leak`, `runs/leak.txt`, on the extractions of every drawn cell)
+shows why: it holds the first integrator at +-0.2, 0.4 and 0.6 V with the
+DAC taking back what the input brings, and reads the integrator's own decay
+and its summing node. The decay reads 28 to 38 ppm at tt_1v8_27c, 86 to
+96 ppm at ss_1v7_105c, 99 to 102 ppm at ss_1v7_m40c and -18 to +1 ppm at
+ff_1v9_m40c. It agrees with the fit within 10 ppm at the first two corners,
+and lies 30 and 45 ppm above it at the two cold ones, an eighth of a trim
+step or less. At the end of p2 the OTA's input error is still rising
+toward its DC value, so its gain in place is about 75 dB at tt_1v8_27c,
+7 dB above the DC gain, and the error that leaves with the sampling
+capacitors gives 81 to 110 ppm over the corners. The integrator loses about
+a third of that at tt_1v8_27c, all of it at ss_1v7_m40c and none at
+ff_1v9_m40c. Tighter tolerances, Gear integration and the schematic in
+place of the extraction left this within a few ppm on the earlier drawing,
+and the element that returns the rest of the charge was not found (design
+failures 7.16). The leak is not a function of the swing alone, so a trim on
+a part runs on the part's own capture. The distortion at -6 dBFS is outside
+the model, and the long sine runs on transistors (section 2.2) stand beside
+it.
 
 The trim procedure is product code (`model/hokanmash/trim.py`). From a
 capture of at least 262,144 cycles of d1 and d2 with a -6 dBFS tone in the
@@ -429,46 +461,37 @@ failed stands in `signoff/pending`.
 ## 8 Run times
 
 The CPU times below come from `/usr/bin/time` on whole `signoff sim` runs
-of one bench at one corner, one thread each, taken with seven such runs
-sharing the machine's 8 cores as they do in CI, on the extraction of the
-redrawn OTA. The count is how many runs of the bench `make test` makes:
-corners, mismatch samples, the second configuration and the planted faults.
+of one bench at one corner, one thread each, with several such runs sharing
+the machine's 8 cores, on the extractions of every drawn cell
+(2026-12-23). The count is how many runs of the bench `make test` makes:
+corners, mismatch samples, the cells' own configurations and the planted
+faults. Where both are given, the first time is on ngspice's default sparse
+solver and the second on KLU, which every configuration now selects
+(`[spice] options = "klu"`). The noise bench keeps the sparse solver,
+because KLU breaks `.noise`.
 
-| Bench | Corner | CPU time | Runs in CI |
+| Bench | Corner | CPU time, sparse and KLU | Runs in CI |
 |---|---|---|---|
-| `modulator_dc`, 201 cycles | tt_1v8_27c | 184 s | 9 |
-| `model_replay`, fit of 108 cycles and 240 cycles of the modulator | tt_1v8_27c | 351 s | 4 |
-| `model_sndr`, fit, noise and 262,144 model cycles | tt_1v8_27c | 195 s | 8 |
-| `powerup`, 140 cycles | tt_1v8_27c | 139 s | 4 |
-| `int_loop`, three phases of both stages | tt_1v8_27c, ff_1v9_m40c | 72 s, 130 s | 4 |
-| `cmfb_loop` | ss_1v7_m40c | 43 s | 4 |
-| `ota_dc` | ss_1v7_105c | 38 s | 8 |
-| `int1_step` | ss_1v7_m40c | 30 s | 8 |
-| `int1_offset`, 54 cycles | tt_1v8_27c | 30 s | 9 |
-| `comp_decide`, trip search and four decisions | tt_1v8_27c | 22 s | 9 |
-| `bias_start`, both ramps | tt_1v8_27c | 13 s | 8 |
+| `modulator_dc`, 201 cycles | tt_1v8_27c | 180 s, 130 s (ngspice alone, same figures) | 9 |
+| `model_replay`, fit of 108 cycles and 240 cycles of the modulator | tt_1v8_27c | 357 s, 269 s | 4 |
+| `model_sndr`, fit, noise and 262,144 model cycles | tt_1v8_27c | 208 s, 135 s | 8 |
+| `powerup`, 140 cycles | tt_1v8_27c | 131 s | 4 |
+| `int_loop`, three phases of both stages | tt_1v8_27c | 72 s | 4 |
+| `int1_offset`, 54 cycles | tt_1v8_27c | 42 s | 9 |
+| `comp_decide`, trip search and four decisions | tt_1v8_27c | 33 s, 27 s | 13 |
+| `int2_step` | ss_1v7_m40c | 22 s | 4 |
 | `logic_flow`, stock OpenROAD flow | | about 110 s | 1 |
 
-Four changes brought the whole run from 217 CPU-minutes to the figure in
-the closing paragraph below. The OTA was redrawn in long fingers, which took the
-extraction from 206 to 54 OTA devices and halved every bench that holds it
-(design failures 6.7). The long transients take steps of at most 2 ns
-(1 ns before), which moved the first integrator's offset by under 2 uV,
-no DC error, and the model's agreement by less than 0.1% of full scale
-(single runs at tt_1v8_27c). The operating-point sweeps
-of `int_loop`, `cmfb_loop` and `int_noise` take 3 mV steps (1.5 mV before),
-which moves the margins by about 0.3 degrees, and `comp_decide` limits its
-step to 30 ps in its decisions (10 ps before), which reads the decision
-time within 0.5%, and to 0.4 ns in its trip search (0.1 ns before).
-NumPy runs on one thread in every target, because its threads only spun
-beside the parallel simulations.
+Drawing the comparators, switches, bias and second integrator left the
+device count of every bench nearly as it was, because those cells are drawn
+in single long fingers, and added their wiring capacitance. On the default
+solver that made `int1_offset` and `comp_decide` about a third slower and
+the model benches a few percent. On that solver `signoff run
+signoff/hokan_mash.toml` alone took 104 CPU-minutes (`/usr/bin/time`, -j 8),
+with one corner of `model_sndr` and the runs of its model fault stopped
+early, against about 106 for the whole of CI before.
 
-`.ci/run` on a clean clone, with an empty HOME, took 20 min 48 s on 8
-cores and 105.6 CPU-minutes (`/usr/bin/time`, 2026-12-22). Of the elapsed
-time, the spec check of `signoff/hokan_mash.toml` took 714 s, its three
-planted faults 432 s, and the whole of `signoff/int1.toml` about 110 s. On a
-machine of 2 cores the same run needs a little under an hour.
-
+CI_TOTALS
 ## 9 Departures from the plan
 
 The architecture's ports and budgets are followed except as listed here.
@@ -488,9 +511,13 @@ The architecture's ports and budgets are followed except as listed here.
 ## 10 Status
 
 What is not built or not met yet is listed, with its best figure, in
-`signoff/pending`, which CI prints. It lists nothing: both configurations end
-SIGNOFF PASS. Not run in CI: the crossings, the sine records and the leak
-probe, which are make targets with their records under `runs/`. The noise in
-the model is an estimate from static-phase `.noise` runs, and the transistor
-records hold no thermal noise, because ngspice's transient devices are
-silent.
+`signoff/pending`, which CI prints. It lists nothing: every configuration
+ends SIGNOFF PASS, and every analog leaf cell is drawn, extracted and signed
+by its own configuration. Not run in CI: the crossings, the sine records and
+the leak probe, which are make targets with their records under `runs/`.
+Not run at all: the crossings under mismatch, and the sine records at the
+other two corners. The noise in the model is an estimate from static-phase
+`.noise` runs, and the transistor records hold no thermal noise, because
+ngspice's transient devices are silent. The second integrator's settling
+row is met with 0.15 ns to spare at ss_1v7_m40c, where its step is limited
+by the OTA's slew current at the cold corner's bias.
