@@ -120,12 +120,15 @@ single fingers now, which lowers their resistance by 4%, and the
 comparator's extracted wiring slows its decision.
 
 Each drawn cell is signed by its own configuration, with the rows below on
-its extraction alone, from the same run. The limits are the plan's budgets.
+its extraction, from the same run. The limits are the plan's budgets. The
+cells around it there are schematics, so `int1_settling` reads 37.0 ns in
+`signoff/int1.toml` against 38.3 ns in the modulator's run, where every
+neighbour is extracted.
 
 | Configuration | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|
 | `signoff/int1.toml` | ota_dc_gain | >= 60 dB | 64.1 dB | ss_1v7_105c |
-| `signoff/int1.toml` | int1_settling, 0.1% | <= 40 ns | 38.3 ns | ss_1v7_m40c |
+| `signoff/int1.toml` | int1_settling, 0.1% | <= 40 ns | 37.0 ns | ss_1v7_m40c |
 | `signoff/int2.toml` | int2_settling, 0.8 V step into 1% | <= 40 ns | 39.85 ns | ss_1v7_m40c |
 | `signoff/comparator.toml` | comparator_decision_drawn, 1 mV | <= 3 ns | 1.53 ns | ss_1v7_m40c |
 | `signoff/sw1.toml` | sw1_ron, largest path | <= 1 kohm | 690 ohm | ss_1v7_m40c |
