@@ -2,18 +2,119 @@
 # sw1.tcl  stage 1 sampling and DAC switches layout
 # ============================================================================
 
-load sw1
+# The second stage's script sets its own cell, floorplan, devices,
+# connectors and ports, then runs this one.
+if {![info exists cell]} {
+    set cell sw1
+    set axis 50.6
+
+    # Floorplan
+    # From the bottom: logic inputs, the clock buffers and DAC gating, their
+    # outputs and the clocks, the switches, and the switch nets. Every clock
+    # stays below the switch row, and a vss track lies between the clocks and
+    # the switches. The summing nodes and top plates run along the top, above
+    # a vss track of their own, so they meet a clock only inside a switch.
+
+    set lower_levels {
+        p1 p1d p2 p2d d vss vdd p1b p1db p2b p2db db dt p2dt
+    }
+    set middle_levels {
+        vdd vss {gas gbs gcs gds} dt db p2dt p2db {gpp gpn} {gnp gnn}
+        p1dt p1db p2t p2b p1t p1b vss_shield
+    }
+    set upper_levels {
+        vrefn vrefp {vinp vinn} vcm {cbp cbn} vss_shield {ctp ctn} {sump sumn}
+    }
+
+    # Clock buffers and DAC gating
+    # Each inverter has its PMOS left of the axis and its NMOS at the mirror
+    # place, so that its output reaches both sides of a clock track alike. The
+    # gates of the p plates sit left and those of the n plates right.
+
+    set buffers {}
+    foreach {stage input output pw nw} {
+        B4B p2db p2dt 2 1
+        B4A p2d  p2db 2 1
+        B3B p2b  p2t  4 2
+        B3A p2   p2b  4 2
+        B2B p1db p1dt 4 2
+        B2A p1d  p1db 4 2
+        B1B p1b  p1t  4 2
+        B1A p1   p1b  4 2
+        D2  db   dt   2 1
+        D1  d    db   1 0.5
+    } {
+        lappend buffers [list dev 0.15 \
+            [list pfet_01v8 $pw XM${stage}P vdd $input $output] \
+            [list nfet_01v8 $nw XM${stage}N vss $input $output]]
+    }
+
+    set gating {
+        {tie vdd vdd}
+        {dev 0.15 {pfet_01v8 2 XMGA1P vdd dt gpp}    {pfet_01v8 2 XMGB1P vdd db gpn}}
+        {dev 0.15 {pfet_01v8 2 XMGA2P gpp p2dt vdd}  {pfet_01v8 2 XMGB2P gpn p2dt vdd}}
+        {dev 0.15 {pfet_01v8 2 XMGC1P vdd dt gcs}    {pfet_01v8 2 XMGD1P vdd db gds}}
+        {dev 0.15 {pfet_01v8 2 XMGC2P gcs p2db gnp}  {pfet_01v8 2 XMGD2P gds p2db gnn}}
+        {gap 1.5}
+        {tie vss vss}
+        {dev 0.15 {nfet_01v8 2 XMGA1N gpp dt gas}    {nfet_01v8 2 XMGB1N gpn db gbs}}
+        {dev 0.15 {nfet_01v8 2 XMGA2N gas p2dt vss}  {nfet_01v8 2 XMGB2N gbs p2dt vss}}
+        {dev 0.15 {nfet_01v8 1 XMGC1N vss dt gnp}    {nfet_01v8 1 XMGD1N vss db gnn}}
+        {dev 0.15 {nfet_01v8 1 XMGC2N gnp p2db vss}  {nfet_01v8 1 XMGD2N gnn p2db vss}}
+        {gap 1.5}
+        {tie vdd vss}
+    }
+
+    set logic [concat $gating $buffers]
+
+    # Switches
+    # One finger a device, because Magic extracts every finger as a device of
+    # its own. The two strips of a 24 um PMOS, contacted at their tops, add
+    # about 9 ohm to its path, and its gate, contacted at its foot, a time
+    # constant near 0.1 ns, the same on both sides.
+    #
+    # No input strip stands beside a top-plate or summing-node strip, because
+    # the input still moves in p2, when the top plates are on the summing nodes,
+    # and that coupling lands in the integrator. The top-plate switch to vcm
+    # turns its vcm strip toward the input switch, and the NMOS input switch
+    # leads its group, so the input track crosses no top-plate or summing-node
+    # riser.
+
+    set switches {
+        {tie vdd vdd}
+        {dev 0.35 {pfet_01v8_lvt 24 XMTSPP sump p2b ctp}   {pfet_01v8_lvt 24 XMTSNP sumn p2b ctn}}
+        {dev 0.35 {pfet_01v8_lvt 24 XMTCPP ctp p1b vcm}    {pfet_01v8_lvt 24 XMTCNP ctn p1b vcm}}
+        {dev 0.35 {pfet_01v8_lvt 24 XMIPP vinp p1db cbp}   {pfet_01v8_lvt 24 XMINP vinn p1db cbn}}
+        {dev 0.15 {pfet_01v8 14 XMRPP vrefp gpp cbp}       {pfet_01v8 14 XMRNP vrefp gpn cbn}}
+        {gap 1.5}
+        {tie vss vss}
+        {dev 0.42 {nfet_01v8_lvt 8 XMIPN vinp p1dt cbp}    {nfet_01v8_lvt 8 XMINN vinn p1dt cbn}}
+        {dev 0.42 {nfet_01v8_lvt 8 XMTCPN vcm p1t ctp}     {nfet_01v8_lvt 8 XMTCNN vcm p1t ctn}}
+        {dev 0.42 {nfet_01v8_lvt 8 XMTSPN ctp p2t sump}    {nfet_01v8_lvt 8 XMTSNN ctn p2t sumn}}
+        {dev 0.15 {nfet_01v8 5 XMRPN vrefn gnp cbp}        {nfet_01v8 5 XMRNN vrefn gnn cbn}}
+    }
+
+    # Clock nets that rise from the lower band to the middle one
+    set connected {vdd vss p1b p1db p2b p2db db dt p2dt}
+
+    # Ports in the schematic's order
+    set ports {
+        upper vinp upper vinn upper vcm upper vrefp upper vrefn
+        lower d lower p1 lower p1d lower p2 lower p2d
+        upper cbp upper cbn upper ctp upper ctn upper sump upper sumn
+        lower vdd lower vss
+    }
+}
+
+load $cell
 cellname delete (UNNAMED)
 drc off
-
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 # Coordinates are in um about the mirror axis x = 0 and shifted right by
 # axis, which puts the cell's left edge at the origin, and are snapped to
 # the 5 nm grid. The p side lies left of the axis.
-
-set axis 50.6
 
 proc grid {v} { return [expr {round($v * 200) / 200.0}]um }
 
@@ -317,98 +418,6 @@ proc port_label {band net number} {
 }
 
 # ----------------------------------------------------------------------------
-# Floorplan
-# ----------------------------------------------------------------------------
-# From the bottom: logic inputs, the clock buffers and DAC gating, their
-# outputs and the clocks, the switches, and the switch nets. Every clock
-# stays below the switch row, and a vss track lies between the clocks and
-# the switches. The summing nodes and top plates run along the top, above
-# a vss track of their own, so they meet a clock only inside a switch.
-
-set lower_levels {
-    p1 p1d p2 p2d d vss vdd p1b p1db p2b p2db db dt p2dt
-}
-set middle_levels {
-    vdd vss {gas gbs gcs gds} dt db p2dt p2db {gpp gpn} {gnp gnn}
-    p1dt p1db p2t p2b p1t p1b vss_shield
-}
-set upper_levels {
-    vrefn vrefp {vinp vinn} vcm {cbp cbn} vss_shield {ctp ctn} {sump sumn}
-}
-
-# ----------------------------------------------------------------------------
-# Clock buffers and DAC gating
-# ----------------------------------------------------------------------------
-# Each inverter has its PMOS left of the axis and its NMOS at the mirror
-# place, so that its output reaches both sides of a clock track alike. The
-# gates of the p plates sit left and those of the n plates right.
-
-set buffers {}
-foreach {stage input output pw nw} {
-    B4B p2db p2dt 2 1
-    B4A p2d  p2db 2 1
-    B3B p2b  p2t  4 2
-    B3A p2   p2b  4 2
-    B2B p1db p1dt 4 2
-    B2A p1d  p1db 4 2
-    B1B p1b  p1t  4 2
-    B1A p1   p1b  4 2
-    D2  db   dt   2 1
-    D1  d    db   1 0.5
-} {
-    lappend buffers [list dev 0.15 \
-        [list pfet_01v8 $pw XM${stage}P vdd $input $output] \
-        [list nfet_01v8 $nw XM${stage}N vss $input $output]]
-}
-
-set gating {
-    {tie vdd vdd}
-    {dev 0.15 {pfet_01v8 2 XMGA1P vdd dt gpp}    {pfet_01v8 2 XMGB1P vdd db gpn}}
-    {dev 0.15 {pfet_01v8 2 XMGA2P gpp p2dt vdd}  {pfet_01v8 2 XMGB2P gpn p2dt vdd}}
-    {dev 0.15 {pfet_01v8 2 XMGC1P vdd dt gcs}    {pfet_01v8 2 XMGD1P vdd db gds}}
-    {dev 0.15 {pfet_01v8 2 XMGC2P gcs p2db gnp}  {pfet_01v8 2 XMGD2P gds p2db gnn}}
-    {gap 1.5}
-    {tie vss vss}
-    {dev 0.15 {nfet_01v8 2 XMGA1N gpp dt gas}    {nfet_01v8 2 XMGB1N gpn db gbs}}
-    {dev 0.15 {nfet_01v8 2 XMGA2N gas p2dt vss}  {nfet_01v8 2 XMGB2N gbs p2dt vss}}
-    {dev 0.15 {nfet_01v8 1 XMGC1N vss dt gnp}    {nfet_01v8 1 XMGD1N vss db gnn}}
-    {dev 0.15 {nfet_01v8 1 XMGC2N gnp p2db vss}  {nfet_01v8 1 XMGD2N gnn p2db vss}}
-    {gap 1.5}
-    {tie vdd vss}
-}
-
-set logic [concat $gating $buffers]
-
-# ----------------------------------------------------------------------------
-# Switches
-# ----------------------------------------------------------------------------
-# One finger a device, because Magic extracts every finger as a device of
-# its own. The two strips of a 24 um PMOS, contacted at their tops, add
-# about 9 ohm to its path, and its gate, contacted at its foot, a time
-# constant near 0.1 ns, the same on both sides.
-#
-# No input strip stands beside a top-plate or summing-node strip, because
-# the input still moves in p2, when the top plates are on the summing nodes,
-# and that coupling lands in the integrator. The top-plate switch to vcm
-# turns its vcm strip toward the input switch, and the NMOS input switch
-# leads its group, so the input track crosses no top-plate or summing-node
-# riser.
-
-set switches {
-    {tie vdd vdd}
-    {dev 0.35 {pfet_01v8_lvt 24 XMTSPP sump p2b ctp}   {pfet_01v8_lvt 24 XMTSNP sumn p2b ctn}}
-    {dev 0.35 {pfet_01v8_lvt 24 XMTCPP ctp p1b vcm}    {pfet_01v8_lvt 24 XMTCNP ctn p1b vcm}}
-    {dev 0.35 {pfet_01v8_lvt 24 XMIPP vinp p1db cbp}   {pfet_01v8_lvt 24 XMINP vinn p1db cbn}}
-    {dev 0.15 {pfet_01v8 14 XMRPP vrefp gpp cbp}       {pfet_01v8 14 XMRNP vrefp gpn cbn}}
-    {gap 1.5}
-    {tie vss vss}
-    {dev 0.42 {nfet_01v8_lvt 8 XMIPN vinp p1dt cbp}    {nfet_01v8_lvt 8 XMINN vinn p1dt cbn}}
-    {dev 0.42 {nfet_01v8_lvt 8 XMTCPN vcm p1t ctp}     {nfet_01v8_lvt 8 XMTCNN vcm p1t ctn}}
-    {dev 0.42 {nfet_01v8_lvt 8 XMTSPN ctp p2t sump}    {nfet_01v8_lvt 8 XMTSNN ctn p2t sumn}}
-    {dev 0.15 {nfet_01v8 5 XMRPN vrefn gnp cbp}        {nfet_01v8 5 XMRNN vrefn gnn cbn}}
-}
-
-# ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 
@@ -427,7 +436,7 @@ set switch_half [row switch $y_switch $switches 2.0]
 # Metal4 columns outside the switch row, so they cross no switch gate drop.
 
 set x [expr {$switch_half + 1.5}]
-foreach net {vdd vss p1b p1db p2b p2db db dt p2dt} {
+foreach net $connected {
     connect lower $net middle $net $x
     set x [expr {$x + 0.8}]
 }
@@ -441,12 +450,7 @@ route
 # ----------------------------------------------------------------------------
 
 set number 1
-foreach {band net} {
-    upper vinp upper vinn upper vcm upper vrefp upper vrefn
-    lower d lower p1 lower p1d lower p2 lower p2d
-    upper cbp upper cbn upper ctp upper ctn upper sump upper sumn
-    lower vdd lower vss
-} {
+foreach {band net} $ports {
     port_label $band $net $number
     incr number
 }
@@ -456,8 +460,8 @@ foreach {band net} {
 # ----------------------------------------------------------------------------
 
 select top cell
-puts "sw1 bbox [lmap value [box values] {expr {$value * 0.005}}] um"
-save sw1
+puts "$cell bbox [lmap value [box values] {expr {$value * 0.005}}] um"
+save $cell
 writeall force
-gds write sw1.gds
+gds write $cell.gds
 quit -noprompt
