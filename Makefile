@@ -110,7 +110,7 @@ sine:
 SINE_RUN = build/signoff/sine_$(1)/spec/modulator_sine/$(1)
 
 sine-record:
-	( echo "# modulator_sine, whole modulator under a -6 dBFS sine, extracted int1"; \
+	( echo "# modulator_sine, whole modulator under a -6 dBFS sine, every drawn cell extracted"; \
 	  echo "# signoff sim runs/sine.toml modulator_sine --corner CORNER, one thread, CPU time from /usr/bin/time"; \
 	  for corner in $(SINE_CORNERS); do \
 	    echo "[$$corner]"; \

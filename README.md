@@ -186,32 +186,33 @@ reads it.
 
 The whole modulator ran on transistors under a -6 dBFS sine (0.4 V
 differential peak, 7.32 kHz, three periods in the record) for 4,096 cycles
-after 40 of warm-up (`make sine`, recorded in `runs/sine.txt`, extracted
-int1, OTA and CMFB, outside CI), at tt_1v8_27c and ss_1v7_105c. The
+after 40 of warm-up (`make sine`, recorded in `runs/sine.txt`, every drawn
+cell extracted, 2026-12-23, outside CI), at tt_1v8_27c and ss_1v7_105c. The
 cancelled output, through the product logic, was read with the trim's own
 measurement. Transient devices are silent in ngspice, so these records hold
 quantization and distortion but no thermal noise.
 
 | Figure | tt_1v8_27c | ss_1v7_105c |
 |---|---|---|
-| SNDR at code 0 | 71.86 dB | 74.53 dB |
-| Best code of the record, and its SNDR | 1, 71.94 dB | 2, 75.19 dB |
-| HD2, HD3 | below -75.2 dBc | below -78.0 dBc |
-| v1 and v2 peaks | 0.600 and 0.393 V | 0.597 and 0.394 V |
+| SNDR at code 0 | 73.31 dB | 75.67 dB |
+| Best code of the record | 0 | 0 |
+| HD2, HD3 | below -76.6 dBc | below -79.1 dBc |
+| v1 and v2 peaks | 0.600 and 0.391 V | 0.594 and 0.396 V |
 | Decisions against the sign of the integrator | 0 | 0 |
-| Model SNDR at the same corner (262,144 cycles, noise added), and its code | 72.57 dB, code 0 | 72.60 dB, code 0 |
-| CPU time | 4,034 s | 3,755 s |
+| Model SNDR at the same corner (262,144 cycles, noise added), and its code | 72.86 dB, code 0 | 72.91 dB, code 0 |
+| CPU time, KLU | 3,019 s | 2,821 s |
 
 Neither harmonic stands 10 dB above the noise that a fit at its frequency
-picks up, so both are given as bounds. The records prefer a code of 1 to 2
-where the model chose 0. The leak that `int1_leak` reads at held levels
-changes by only a few ppm from 0.2 to 0.6 V, so it does not explain the
-difference, and a record of 4,096 cycles resolves the codes coarsely (0.08
-dB between codes 0 and 1 at tt_1v8_27c). A trim on a part runs on the
-part's own 262,144-cycle capture and finds the code that the part prefers.
-With 30 mV of comparator offset and 10 mV of common-mode error the first OTA
-needs +-0.64 V at these peaks, inside the +-0.7 V over which `ota_dc` reads
-its gain.
+picks up, so both are given as bounds. Both records now prefer code 0, as
+the model does. On the earlier drawing, with only the first integrator
+drawn and the model's fit without its term for the reading (design failures
+7.18), they preferred codes 1 and 2 (71.86 and 74.53 dB at code 0, 4,034
+and 3,755 s on the default solver). A record of 4,096 cycles resolves the
+codes coarsely (0.23 dB between codes 0 and 1 at tt_1v8_27c), and a trim on
+a part runs on the part's own 262,144-cycle capture. With 30 mV of
+comparator offset and 10 mV of common-mode error the first OTA needs
++-0.64 V at these peaks, inside the +-0.7 V over which `ota_dc` reads its
+gain.
 
 ## 3 Model and trim
 
