@@ -205,8 +205,7 @@ quantization and distortion but no thermal noise.
 Neither harmonic stands 10 dB above the noise that a fit at its frequency
 picks up, so both are given as bounds. Both records now prefer code 0, as
 the model does. On the earlier drawing, with only the first integrator
-drawn and the model's fit without its term for the reading (design failures
-7.18), they preferred codes 1 and 2 (71.86 and 74.53 dB at code 0, 4,034
+drawn, they preferred codes 1 and 2 (71.86 and 74.53 dB at code 0, 4,034
 and 3,755 s on the default solver). A record of 4,096 cycles resolves the
 codes coarsely (0.23 dB between codes 0 and 1 at tt_1v8_27c), and a trim on
 a part runs on the part's own 262,144-cycle capture. With 30 mV of
