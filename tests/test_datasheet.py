@@ -113,7 +113,7 @@ def test_rows_carry_signoff_texts_and_sources(project, tmp_path):
     assert f"| 72.5 dB at ss_1v7_105c | missed on the schematic (stretch) |" in line
     assert "every row is met" in text
     assert "| tt_1v8_27c | 45 | 41 and 86 | 1 |" in text
-    assert "best at code 1, 0.08 dB above code 0" in text
+    assert "At tt_1v8_27c the transistor record and the model both prefer code 1." in text
 
 
 @pytest.mark.parametrize("worst", ["ss_1v7_105c", "ff_1v9_m40c"])
@@ -198,3 +198,11 @@ def test_a_cell_without_layout_figures_fails(project, tmp_path):
     with pytest.raises(InputError, match="area of sw2"):
         datasheet_text(project, signoff, tmp_path)
 
+
+
+def test_sine_code_apart_from_the_model(project, tmp_path):
+    sine = project / "runs" / "sine.txt"
+    sine.write_text(sine.read_text().replace("best_code = 1", "best_code = 0"))
+    text = datasheet_text(project, signoff_tree(tmp_path), tmp_path)
+    assert "At tt_1v8_27c the transistor record is best at code 0" in text
+    assert "where the model chose code 1" in text

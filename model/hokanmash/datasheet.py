@@ -420,6 +420,10 @@ def write(root, signoff, out, plots=True):
     for corner, figures in sine.items():
         best, model = int(figures["best_code"]), int(logs.get(corner, {}).get("code", -1))
         gain = figures[f"sndr_code_{best}_db"] - figures["sndr_code_0_db"]
+        if best == model:
+            text += [f"At {corner} the transistor record and the model both prefer code "
+                     f"{best}.", ""]
+            continue
         text += [f"At {corner} the transistor record is best at code {best}, {gain:.2f} dB "
                  f"above code 0, where the model chose code {model}. The held-level leak of "
                  f"`int1_leak` changes by only a few ppm from 0.2 to 0.6 V, so it does not "

@@ -408,7 +408,16 @@ within 0.1 fF.
 | `sw2` | ctp, sump, bsp | 26.6, 16.8, 26.3 fF | 0.02 fF from ctp to the input |
 | `bias` | vbn, vbp, vcn, vcp | 52.2, 60.1, 30.8, 32.9 fF | 23 fF from vbp to vdd, 14 fF from vbn to vss |
 
-LAYOUT_TIMES
+The times of the layout steps are given below: `make layout` from
+`/usr/bin/time`, the others as wall times of single-threaded checks in
+signoff's reports of each cell's own configuration in the last CI run.
+
+| Step | Time |
+|---|---|
+| `make layout`, eight scripts | 12 s CPU |
+| DRC, KLayout deck and Magic's full rules, each configuration | 4 s (sw1) to 19 s (int2) |
+| LVS, Magic and netgen, each configuration | 1 s (comparator, sw1) to 6 s (int2) |
+| Extraction, capacitance only, each configuration | 1 s (comparator, sw1) to 5 s (int1, int2, bias) |
 
 The other cells are pictured below.
 
@@ -494,7 +503,12 @@ signoff/hokan_mash.toml` alone took 104 CPU-minutes (`/usr/bin/time`, -j 8),
 with one corner of `model_sndr` and the runs of its model fault stopped
 early, against about 106 for the whole of CI before.
 
-CI_TOTALS
+`.ci/run` on a clean clone, with an empty HOME, took 18 min 26 s on 8
+cores and 99.6 CPU-minutes (`/usr/bin/time`, 2026-12-23). Of the elapsed
+time, the spec check of `signoff/hokan_mash.toml` took 647 s and its two
+planted faults 214 s, and the six configurations of the drawn cells about
+5 minutes together. On a machine of 2 cores the same run needs about 50
+minutes.
 ## 9 Departures from the plan
 
 The architecture's ports and budgets are followed except as listed here.

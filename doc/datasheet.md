@@ -1,6 +1,6 @@
 # hokan-mash datasheet
 
-This datasheet is written by `make datasheet` from the whole `signoff run` of each configuration on 2026-12-22, from `runs/sine.txt` and from `signoff/pending`. Every verdict and worst figure below is signoff's own.
+This datasheet is written by `make datasheet` from the whole `signoff run` of each configuration on 2026-12-23, from `runs/sine.txt` and from `signoff/pending`. Every verdict and worst figure below is signoff's own.
 
 ## 1 Description
 
@@ -54,47 +54,80 @@ The modulator's rows are listed below, with signoff's worst figure and the corne
 
 | Row | Description | Limit | Worst figure (signoff) | Status | Source |
 |---|---|---|---|---|---|
-| ota_dc_gain | OTA open-loop DC gain, extracted | >= 60 dB | 64.0785 dB (at least 60) at ss_1v7_105c; 4 values from 64.079 to 69.905 | pass | extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| int1_settling | First-integrator full-scale step settled to 0.1%, extracted | <= 40 ns | 37.205 ns (at most 40) at ss_1v7_m40c; 4 values from 23.593 to 37.205 | pass | extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| int_phase_margin | Phase margin of each integrating loop | >= 60 deg | 65.5207 deg (at least 60) at ff_1v9_m40c; 8 values from 65.521 to 81.226 | pass | extracted cmfb_sc, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| cmfb_phase_margin | Phase margin of each common-mode feedback loop | >= 45 deg | 88.6565 deg (at least 45) at ss_1v7_m40c; 8 values from 88.656 to 91.922 | pass | extracted cmfb_sc, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| bias_startup | Bias current within 2% of final, after the supply reaches 95% | <= 5 us | 1.2308 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 1.2308 | pass | extracted ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| dc_error_typical | Cancelled output error, 0.3 FS DC input, sinc2 over the last 160 of 200 cycles | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| dc_error | Cancelled output error, 0.3 FS DC input, at every corner | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c; 4 values from 0.0312 to 0.0625 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| dc_error_mismatch | Cancelled output error, 0.3 FS DC input, over mismatch | <= 1 %FS | 0.1563 %FS (at most 1) at tt_1v8_27c sample 4; 5 values from 0.0312 to 0.1563 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| power | Supply power of the running modulator | <= 3 mW | 1.5903 mW (at most 3) at tt_1v8_27c | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| sndr_trimmed | Model SNDR at -6 dBFS over 78.125 kHz, after trim | >= 68 dB | 72.573 dB (at least 68) at tt_1v8_27c; 4 values from 72.573 to 72.811 | pass | model fitted on extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| sndr_trimmed_stretch | Model SNDR after trim, stretch goal | >= 74 dB | 72.573 dB at tt_1v8_27c | missed on the schematic (stretch) | model fitted on extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| sndr_untrimmed | Model SNDR at -6 dBFS with trim code 0, printed | printed | 72.573 dB at tt_1v8_27c | measured on the schematic (stretch) | model fitted on extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| model_agreement | Model replaying the transistor bitstream, rms error of the first-integrator output over 200 cycles | <= 1 %FS | 0.3302 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.0993 to 0.3302 | pass | model fitted on extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| logic_bench | Self-checking RTL bench failures | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| logic_reset | Outputs unknown after reset | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| logic_routing | Routing violations of the logic | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| logic_setup | Worst setup slack of the logic | >= 0 ns | 46.8666 ns (at least 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| logic_hold | Worst hold slack of the logic | >= 0 ns | 0.1071 ns (at least 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| stage1_decisions | Cycles where d1 disagrees with the sign of v1 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| stage2_decisions | Cycles where d2 disagrees with the sign of v2 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| stage2_function | One-step replay of the second integrator from measured v1, v2, d1, d2, rms error | <= 1 %FS | 0.0381 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.0103 to 0.0381 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| stage2_model_agreement | Model replaying v2 from the measured v1, d1 and d2, rms error over 200 cycles | <= 1 %FS | 0.0581 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.0147 to 0.0581 | pass | model fitted on extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| replay_common_mode | Common mode of either integrator at the end of the replay's 40 warm-up cycles | <= 5 mV | 3.628 mV (at most 5) at ss_1v7_m40c; 4 values from 0.101 to 3.628 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| powerup_common_mode | Mean common-mode error of either integrator, cycles 60 to 139 after a 1 us supply ramp from rest | <= 5 mV | 1.388 mV (at most 5) at ff_1v9_m40c; 4 values from 0.509 to 1.388 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| powerup_common_mode_ripple | Largest common-mode error of either integrator in any cycle from 60 to 139 after power-up | <= 5 mV | 4.287 mV (at most 5) at ss_1v7_m40c; 4 values from 1.875 to 4.287 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| powerup_dc_error | Cancelled output error after power-up from rest, 0.3 FS DC input, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.125 | pass | extracted cmfb_sc, int1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| hold_phase_margin | Phase margin of each integrator's loop in p1, with its own and the next stage's p1 loads | >= 45 deg | 50.2971 deg (at least 45) at ff_1v9_m40c; 8 values from 50.297 to 69.29 | pass | extracted cmfb_sc, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| gap_phase_margin | Phase margin of each integrator's loop in the non-overlap gap, every switch open | >= 45 deg | 50.2945 deg (at least 45) at ff_1v9_m40c; 8 values from 50.294 to 53.729 | pass | extracted cmfb_sc, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| comparator_decision | Comparator decision time at 1 mV from its trip point | <= 3 ns | 1.22102 ns (at most 3) at ss_1v7_m40c; 4 values from 0.72129 to 1.221 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| comparator_sign | Comparator decisions of the wrong sign at 1 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| comparator_offset | Comparator trip point over mismatch, mean minus and plus 3 sigma | -30 to 30 mV | 12.42967 mV (at least -30, at most 30) at tt_1v8_27c, 3sigma of 5 samples; 2 values from -9.3198 to 12.43 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| int1_offset_mismatch | First-integrator input-referred offset over mismatch, sigma | <= 2 mV | 0.8773027 mV (at most 2) at tt_1v8_27c, sigma of 5 samples | pass | extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| int1_offset | First-integrator input-referred offset without mismatch | -2 to 2 mV | -0.013499 mV (at least -2, at most 2) at ff_1v9_m40c; 4 values from -0.013499 to -0.0019932 | pass | extracted int1, signoff run signoff/hokan_mash.toml, 2026-12-22 |
-| switch_ron | Largest on-resistance of any switch path of sw1 and sw2 | <= 1000 ohm | 718.235 ohm (at most 1000) at ss_1v7_m40c; 4 values from 463.39 to 718.24 | pass | schematic, signoff run signoff/hokan_mash.toml, 2026-12-22 |
+| ota_dc_gain | OTA open-loop DC gain, extracted | >= 60 dB | 64.0639 dB (at least 60) at ss_1v7_105c; 4 values from 64.064 to 69.923 | pass | extracted bias, int1, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int1_settling | First-integrator full-scale step settled to 0.1%, extracted | <= 40 ns | 38.331 ns (at most 40) at ss_1v7_m40c; 4 values from 23.994 to 38.331 | pass | extracted bias, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int_phase_margin | Phase margin of each integrating loop | >= 60 deg | 65.9872 deg (at least 60) at ff_1v9_m40c; 8 values from 65.987 to 81.043 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| cmfb_phase_margin | Phase margin of each common-mode feedback loop | >= 45 deg | 88.6294 deg (at least 45) at ss_1v7_m40c; 8 values from 88.629 to 91.878 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| bias_startup | Bias current within 2% of final, after the supply reaches 95% | <= 5 us | 1.23501 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 1.235 | pass | extracted bias, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| dc_error_typical | Cancelled output error, 0.3 FS DC input, sinc2 over the last 160 of 200 cycles | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| dc_error | Cancelled output error, 0.3 FS DC input, at every corner | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.0625 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| dc_error_mismatch | Cancelled output error, 0.3 FS DC input, over mismatch | <= 1 %FS | 0.0938 %FS (at most 1) at tt_1v8_27c sample 5; 5 values from 0.0625 to 0.0938 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| power | Supply power of the running modulator | <= 3 mW | 1.62115 mW (at most 3) at tt_1v8_27c | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| sndr_trimmed | Model SNDR at -6 dBFS over 78.125 kHz, after trim | >= 68 dB | 72.639 dB (at least 68) at ss_1v7_m40c; 4 values from 72.639 to 72.908 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| sndr_trimmed_stretch | Model SNDR after trim, stretch goal | >= 74 dB | 72.639 dB at ss_1v7_m40c | missed (stretch) | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| sndr_untrimmed | Model SNDR at -6 dBFS with trim code 0, printed | printed | 72.86 dB at tt_1v8_27c | measured (stretch) | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| model_agreement | Model replaying the transistor bitstream, rms error of the first-integrator output over 200 cycles | <= 1 %FS | 0.1654 %FS (at most 1) at ss_1v7_m40c; 4 values from 0.0774 to 0.1654 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| logic_bench | Self-checking RTL bench failures | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| logic_reset | Outputs unknown after reset | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| logic_routing | Routing violations of the logic | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| logic_setup | Worst setup slack of the logic | >= 0 ns | 46.8666 ns (at least 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| logic_hold | Worst hold slack of the logic | >= 0 ns | 0.1071 ns (at least 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage1_decisions | Cycles where d1 disagrees with the sign of v1 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage2_decisions | Cycles where d2 disagrees with the sign of v2 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage2_function | One-step replay of the second integrator from measured v1, v2, d1, d2, rms error | <= 1 %FS | 0.0963 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.0616 to 0.0963 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage2_model_agreement | Model replaying v2 from the measured v1, d1 and d2, rms error over 200 cycles | <= 1 %FS | 0.3195 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.1819 to 0.3195 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| replay_common_mode | Common mode of either integrator at the end of the replay's 40 warm-up cycles | <= 5 mV | 3.388 mV (at most 5) at ss_1v7_m40c; 4 values from 0.32 to 3.388 | pass | extracted bias, cmfb_sc, comparator, int1, int2, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| powerup_common_mode | Mean common-mode error of either integrator, cycles 60 to 139 after a 1 us supply ramp from rest | <= 5 mV | 1.758 mV (at most 5) at ff_1v9_m40c; 4 values from 0.703 to 1.758 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| powerup_common_mode_ripple | Largest common-mode error of either integrator in any cycle from 60 to 139 after power-up | <= 5 mV | 4.119 mV (at most 5) at ss_1v7_m40c; 4 values from 2.094 to 4.119 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| powerup_dc_error | Cancelled output error after power-up from rest, 0.3 FS DC input, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.125 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| hold_phase_margin | Phase margin of each integrator's loop in p1, with its own and the next stage's p1 loads | >= 45 deg | 50.6999 deg (at least 45) at ff_1v9_m40c; 8 values from 50.7 to 69.716 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| gap_phase_margin | Phase margin of each integrator's loop in the non-overlap gap, every switch open | >= 45 deg | 50.6949 deg (at least 45) at ff_1v9_m40c; 8 values from 50.695 to 54.392 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| comparator_decision | Comparator decision time at 1 mV from its trip point | <= 3 ns | 1.52872 ns (at most 3) at ss_1v7_m40c; 4 values from 0.85498 to 1.5287 | pass | extracted comparator, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| comparator_sign | Comparator decisions of the wrong sign at 1 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted comparator, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| comparator_offset | Comparator trip point over mismatch, mean minus and plus 3 sigma | -30 to 30 mV | 11.79296 mV (at least -30, at most 30) at tt_1v8_27c, 3sigma of 5 samples; 2 values from -11.772 to 11.793 | pass | extracted comparator, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int1_offset_mismatch | First-integrator input-referred offset over mismatch, sigma | <= 2 mV | 0.6542214 mV (at most 2) at tt_1v8_27c, sigma of 5 samples | pass | extracted bias, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int1_offset | First-integrator input-referred offset without mismatch | -2 to 2 mV | -0.019823 mV (at least -2, at most 2) at ff_1v9_m40c; 4 values from -0.019823 to -0.010753 | pass | extracted bias, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| switch_ron | Largest on-resistance of any switch path of sw1 and sw2 | <= 1000 ohm | 689.625 ohm (at most 1000) at ss_1v7_m40c; 4 values from 468.96 to 689.62 | pass | extracted sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 
-The drawn first integrator is signed by its own configuration, whose rows are listed below.
+Every drawn cell is also signed by a configuration of its own, on its extraction at the same corners.
+
+The rows of `signoff/int1.toml` are listed below.
 
 | Row | Description | Limit | Worst figure (signoff) | Status | Source |
 |---|---|---|---|---|---|
-| ota_dc_gain | OTA open-loop DC gain inside the extracted first integrator | >= 60 dB | 64.0785 dB (at least 60) at ss_1v7_105c; 4 values from 64.079 to 69.905 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-22 |
-| int1_settling | Extracted first-integrator full-scale step settled to 0.1% | <= 40 ns | 37.205 ns (at most 40) at ss_1v7_m40c; 4 values from 23.593 to 37.205 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-22 |
+| ota_dc_gain | OTA open-loop DC gain inside the extracted first integrator | >= 60 dB | 64.0638 dB (at least 60) at ss_1v7_105c; 4 values from 64.064 to 69.924 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-23 |
+| int1_settling | Extracted first-integrator full-scale step settled to 0.1% | <= 40 ns | 36.988 ns (at most 40) at ss_1v7_m40c; 4 values from 23.543 to 36.988 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-23 |
+
+The rows of `signoff/int2.toml` are listed below.
+
+| Row | Description | Limit | Worst figure (signoff) | Status | Source |
+|---|---|---|---|---|---|
+| int2_settling | Extracted second-integrator step of 0.8 V settled to 1% | <= 40 ns | 39.849 ns (at most 40) at ss_1v7_m40c; 4 values from 19.727 to 39.849 | pass | extracted int2, signoff run signoff/int2.toml, 2026-12-23 |
+
+The rows of `signoff/comparator.toml` are listed below.
+
+| Row | Description | Limit | Worst figure (signoff) | Status | Source |
+|---|---|---|---|---|---|
+| comparator_decision_drawn | Extracted comparator decision time at 1 mV from its trip point | <= 3 ns | 1.52892 ns (at most 3) at ss_1v7_m40c; 4 values from 0.84134 to 1.5289 | pass | extracted comparator, signoff run signoff/comparator.toml, 2026-12-23 |
+
+The rows of `signoff/sw1.toml` are listed below.
+
+| Row | Description | Limit | Worst figure (signoff) | Status | Source |
+|---|---|---|---|---|---|
+| sw1_ron | Largest on-resistance of any switch path of the extracted sw1 | <= 1000 ohm | 689.542 ohm (at most 1000) at ss_1v7_m40c; 4 values from 468.96 to 689.54 | pass | extracted sw1, signoff run signoff/sw1.toml, 2026-12-23 |
+
+The rows of `signoff/sw2.toml` are listed below.
+
+| Row | Description | Limit | Worst figure (signoff) | Status | Source |
+|---|---|---|---|---|---|
+| sw2_ron | Largest on-resistance of any switch path of the extracted sw2 | <= 1000 ohm | 689.625 ohm (at most 1000) at ss_1v7_m40c; 4 values from 468.96 to 689.62 | pass | extracted sw2, signoff run signoff/sw2.toml, 2026-12-23 |
+
+The rows of `signoff/bias.toml` are listed below.
+
+| Row | Description | Limit | Worst figure (signoff) | Status | Source |
+|---|---|---|---|---|---|
+| bias_startup | Extracted bias current within 2% of final, after the supply reaches 95% | <= 5 us | 1.23501 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 1.235 | pass | extracted bias, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
+| bias_current | Supply current of the extracted bias cell, settled | <= 110 uA | 81.9683 uA (at most 110) at ss_1v7_105c ramp_us=1; 8 values from 55.428 to 81.968 | pass | extracted bias, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
 
 ## 5 Trim
 
@@ -102,12 +135,12 @@ The first integrator leaks because its OTA's gain is finite, and the trim sets t
 
 | Corner | Fitted leak (ppm) | Probe: decay and summing-node error (ppm) | Chosen code | SNDR, code 0 (dB) | SNDR, chosen code (dB) |
 |---|---|---|---|---|---|
-| tt_1v8_27c | 45 | 41 and 86 | 0 | 72.57 | 72.57 |
-| ss_1v7_105c | 95 | 88 and 102 | 0 | 72.60 | 72.60 |
-| ss_1v7_m40c | 86 | 104 and 99 | 0 | 72.68 | 72.68 |
-| ff_1v9_m40c | 1 | -2 and 83 | 0 | 72.81 | 72.81 |
+| tt_1v8_27c | 25 | 32 and 85 | 0 | 72.86 | 72.86 |
+| ss_1v7_105c | 86 | 86 and 102 | 0 | 72.91 | 72.91 |
+| ss_1v7_m40c | 71 | 102 and 98 | 0 | 72.64 | 72.64 |
+| ff_1v9_m40c | -62 | -18 and 82 | 0 | 72.68 | 72.68 |
 
-The worst corner is tt_1v8_27c. The plots below give the SNDR against code at every corner, and the output spectrum and the SNDR against input level at tt_1v8_27c, all from the model. The model clips nothing, so its SNDR near full scale holds only while the integrators stay within their range (v1 reaches 0.6 V at -6 dBFS on transistors, section 6).
+The worst corner is ss_1v7_m40c. The plots below give the SNDR against code at every corner, and the output spectrum and the SNDR against input level at ss_1v7_m40c, all from the model. The model clips nothing, so its SNDR near full scale holds only while the integrators stay within their range (v1 reaches 0.6 V at -6 dBFS on transistors, section 6).
 
 ![SNDR against code](sndr_code.png)
 
@@ -117,32 +150,42 @@ The worst corner is tt_1v8_27c. The plots below give the SNDR against code at ev
 
 ## 6 Transistor sine records
 
-The whole modulator ran on transistors, with the first integrator extracted, under a -6 dBFS sine for 4,096 cycles after 40 of warm-up (`make sine`, recorded in `runs/sine.txt`, outside CI). Transient devices are silent in ngspice, so these records hold quantization and distortion but no thermal noise, while the model adds the noise estimated from .noise. Over 4,096 cycles the band holds 32 bins, so adjacent codes differ by less than the record resolves, and a trim on a part uses its own 262,144-cycle capture.
+The whole modulator ran on transistors, with its drawn cells extracted, under a -6 dBFS sine for 4,096 cycles after 40 of warm-up (`make sine`, recorded in `runs/sine.txt`, outside CI). Transient devices are silent in ngspice, so these records hold quantization and distortion but no thermal noise, while the model adds the noise estimated from .noise. Over 4,096 cycles the band holds 32 bins, so adjacent codes differ by less than the record resolves, and a trim on a part uses its own 262,144-cycle capture.
 
 | Corner | SNDR, code 0 (dB) | Best code | HD2 (dBc) | HD3 (dBc) | Model SNDR, code 0 (dB) | Model code |
 |---|---|---|---|---|---|---|
-| tt_1v8_27c | 71.86 | 1 | -75.2 (bound) | -75.2 (bound) | 72.57 | 0 |
-| ss_1v7_105c | 74.53 | 2 | -78.0 (bound) | -78.0 (bound) | 72.60 | 0 |
+| tt_1v8_27c | 73.31 | 0 | -76.6 (bound) | -76.6 (bound) | 72.86 | 0 |
+| ss_1v7_105c | 75.67 | 0 | -79.1 (bound) | -79.1 (bound) | 72.91 | 0 |
 
 A harmonic marked as a bound does not stand 10 dB above the noise that a fit at its frequency picks up, and its level is that bound.
 
-At tt_1v8_27c the transistor record is best at code 1, 0.08 dB above code 0, where the model chose code 0. The held-level leak of `int1_leak` changes by only a few ppm from 0.2 to 0.6 V, so it does not explain the difference, and a record of 4,096 cycles resolves the codes coarsely. A trim on a part, from the part's own 262,144-cycle capture, finds the code that the part's own record prefers, here about code 1.
+At tt_1v8_27c the transistor record and the model both prefer code 0.
 
-At ss_1v7_105c the transistor record is best at code 2, 0.66 dB above code 0, where the model chose code 0. The held-level leak of `int1_leak` changes by only a few ppm from 0.2 to 0.6 V, so it does not explain the difference, and a record of 4,096 cycles resolves the codes coarsely. A trim on a part, from the part's own 262,144-cycle capture, finds the code that the part's own record prefers, here about code 2.
+At ss_1v7_105c the transistor record and the model both prefer code 0.
 
 ![Transistor sine spectrum](sine_spectrum.png)
 
 ## 7 Layout
 
-The first integrator (OTA, CMFB and capacitor array) is drawn in Magic from the kit's device generators.
+Every analog leaf cell is drawn in Magic from the kit's device generators, and only the top level `modulator` is a schematic of wires with estimated loads. The cells' areas and extracted wiring are listed below, from the configuration that signs each.
 
-| Cell | Area (um2) | Extracted wiring (fF) |
-|---|---|---|
-| ota_fc | 29969 | 1522 |
-| cmfb_sc | 655 | 79 |
-| int1 | 67156 | 2296 |
+| Cell | Area (um2) | Extracted wiring (fF) | Signed by |
+|---|---|---|---|
+| ota_fc | 29969 | 1522 | `signoff/int1.toml` |
+| cmfb_sc | 655 | 79 | `signoff/int1.toml` |
+| int1 | 67156 | 2296 | `signoff/int1.toml` |
+| int2 | 76836 | 2540 | `signoff/int2.toml` |
+| comparator | 1140 | 111 | `signoff/comparator.toml` |
+| sw1 | 7246 | 568 | `signoff/sw1.toml` |
+| sw2 | 12857 | 1109 | `signoff/sw2.toml` |
+| bias | 3911 | 302 | `signoff/bias.toml` |
 
 ![int1 layout](int1_layout.png)
+![int2 layout](int2_layout.png)
+![comparator layout](comparator_layout.png)
+![sw1 layout](sw1_layout.png)
+![sw2 layout](sw2_layout.png)
+![bias layout](bias_layout.png)
 
 ## 8 Run times
 
@@ -151,14 +194,41 @@ The wall times of the checks of each signoff run are listed below.
 | Configuration | Check | Seconds |
 |---|---|---|
 | hokan_mash | lock | 0 |
-| hokan_mash | spec | 714 |
-| hokan_mash | faults | 432 |
+| hokan_mash | spec | 647 |
+| hokan_mash | faults | 214 |
 | int1 | lock | 0 |
-| int1 | drc | 20 |
-| int1 | lvs | 7 |
-| int1 | pex | 6 |
-| int1 | spec | 59 |
-| int1 | faults | 13 |
+| int1 | drc | 16 |
+| int1 | lvs | 5 |
+| int1 | pex | 5 |
+| int1 | spec | 42 |
+| int1 | faults | 21 |
+| int2 | lock | 0 |
+| int2 | drc | 19 |
+| int2 | lvs | 6 |
+| int2 | pex | 5 |
+| int2 | spec | 48 |
+| comparator | lock | 0 |
+| comparator | drc | 5 |
+| comparator | lvs | 1 |
+| comparator | pex | 1 |
+| comparator | spec | 28 |
+| comparator | faults | 14 |
+| sw1 | lock | 0 |
+| sw1 | drc | 4 |
+| sw1 | lvs | 1 |
+| sw1 | pex | 1 |
+| sw1 | spec | 2 |
+| sw2 | lock | 0 |
+| sw2 | drc | 5 |
+| sw2 | lvs | 2 |
+| sw2 | pex | 2 |
+| sw2 | spec | 4 |
+| bias | lock | 0 |
+| bias | drc | 10 |
+| bias | lvs | 5 |
+| bias | pex | 5 |
+| bias | spec | 15 |
+| bias | faults | 27 |
 
 ## 9 Open items
 
