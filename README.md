@@ -507,8 +507,9 @@ early, against about 106 for the whole of CI before.
 cores and 99.6 CPU-minutes (`/usr/bin/time`, 2026-12-23). Of the elapsed
 time, the spec check of `signoff/hokan_mash.toml` took 647 s and its two
 planted faults 214 s, and the six configurations of the drawn cells about
-5 minutes together. On a machine of 2 cores the same run needs about 50
-minutes.
+5 minutes together. A second clean-clone run on the final commit took
+19 min 56 s and 104.6 CPU-minutes. On a machine of 2 cores the same run
+needs about 55 minutes.
 ## 9 Departures from the plan
 
 The architecture's ports and budgets are followed except as listed here.
