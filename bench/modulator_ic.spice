@@ -2,8 +2,8 @@
 * modulator_ic.spice  start state of the whole modulator
 * ============================================================================
 
-* Integrator outputs and summing nodes at vcm
-.ic v(xmod.v1p)={vcm} v(xmod.v1n)={vcm} v(xmod.v2p)={vcm} v(xmod.v2n)={vcm}
+* Outputs at vcm, v1 at v1start differential, summing nodes at vcm
+.ic v(xmod.v1p)={vcm + v1start / 2} v(xmod.v1n)={vcm - v1start / 2} v(xmod.v2p)={vcm} v(xmod.v2n)={vcm}
 .ic v(xmod.s1p)={vcm} v(xmod.s1n)={vcm} v(xmod.s2p)={vcm} v(xmod.s2n)={vcm}
 
 * cmc and the CMFB plates at their running levels

@@ -56,6 +56,7 @@ CLD2    d2    0     20f
 * The switched-capacitor CMFB has no DC path and the latches start
 * metastable, so outputs, summing nodes, cmc, CMFB plates and latches are set.
 .param cmc0 = 0.674
+.param v1start = 0
 .include modulator_ic.spice
 
 .control

@@ -70,6 +70,7 @@ CLD2    d2    0     20f
 * Start state
 * ----------------------------------------------------------------------------
 .param cmc0 = 0.674
+.param v1start = 0
 .include modulator_ic.spice
 
 .control

@@ -2,6 +2,10 @@
 # test_measure.py  capture reading and modulator figures
 # ============================================================================
 
+import importlib.util
+import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,10 +14,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs,
-                               integrator_common_modes,
+from hokanmash.measure import (bits, common_mode, cycle_time, dc_error_pct_fs, edges,
+                               held_pulses, held_step_settling, integrator_common_modes,
                                largest_magnitude, report_common_modes, read_capture, sample, sign_misses,
-                               sinc2_average, stage2_step_error)
+                               settling_time, sinc2_average, stage2_step_error)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -280,3 +284,169 @@ def test_stage2_refuses_bad_input():
         stage2_step_error(v1, v2[:-1], d1, d2)
     with pytest.raises(ValueError):
         stage2_step_error(v1[:9], v2[:9], d1[:9], d2[:9])
+
+
+# ----------------------------------------------------------------------------
+# Step settling
+# ----------------------------------------------------------------------------
+
+TAU = 5e-9
+SETTLE_0P1 = TAU * math.log(1e3)
+
+
+def pulse(time, rise, width, vdd=1.8, edge=0.2e-9):
+    """Trapezoid from 0 to vdd, rising at `rise` and falling `width` later."""
+    up = np.clip((time - rise) / edge + 0.5, 0, 1)
+    down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return vdd * (up - down)
+
+
+def held_capture(steps, lag=0.0, dt=0.01e-9):
+    """A differential output that steps at the start of each held p2.
+
+    steps: (p2 edge, step, time constant); p2d rises `lag` after p2.
+    """
+    time = np.arange(0, 2.5e-6, dt)
+    v1 = np.full_like(time, 0.4)
+    p2 = np.zeros_like(time)
+    p2d = np.zeros_like(time)
+    level = 0.4
+    for rise, step, tau in steps:
+        start = rise + max(lag, 0.0)
+        after = time >= start
+        v1[after] = level + step * (1 - np.exp(-(time[after] - start) / tau))
+        level += step
+        p2 += pulse(time, rise, 400e-9)
+        p2d += pulse(time, rise + lag, 401.5e-9)
+    # short p2 pulses that are not held
+    for rise in (50e-9, 150e-9):
+        p2 += pulse(time, rise, 46e-9)
+        p2d += pulse(time, rise + lag, 47.5e-9)
+    return {"time": time, "v1p": 0.9 + v1 / 2, "v1n": 0.9 - v1 / 2, "p2": p2, "p2d": p2d}
+
+
+def test_edges_rise_and_fall_apart():
+    capture = held_capture([(0.5e-6, -0.8, TAU)])
+    assert edges(capture, "p2", 0.9) == pytest.approx([50e-9, 150e-9, 0.5e-6], abs=1e-12)
+    assert edges(capture, "p2", 0.9, rising=False) == pytest.approx([96e-9, 196e-9, 0.9e-6],
+                                                                    abs=1e-12)
+
+
+def test_edges_of_a_missing_column_are_refused():
+    with pytest.raises(ValueError):
+        edges(held_capture([]), "p1", 0.9)
+
+
+def test_held_pulses_only_the_long_ones():
+    capture = held_capture([(0.5e-6, -0.8, TAU), (1.5e-6, 0.8, TAU)])
+    assert held_pulses(capture, "p2", 0.9, 200e-9) == pytest.approx([0.5e-6, 1.5e-6], abs=1e-12)
+
+
+def test_held_pulse_to_the_end_of_the_capture():
+    capture = held_capture([(0.5e-6, -0.8, TAU), (2.2e-6, 0.8, TAU)])
+    assert held_pulses(capture, "p2", 0.9, 200e-9) == pytest.approx([0.5e-6, 2.2e-6], abs=1e-12)
+    assert held_pulses(capture, "p2", 0.9, 400e-9) == pytest.approx([0.5e-6], abs=1e-12)
+
+
+@pytest.mark.parametrize("step", [-0.8, 0.8])
+def test_settling_of_a_known_exponential(step):
+    capture = held_capture([(0.5e-6, step, TAU)])
+    measured, settle = settling_time(capture, "v1p", "v1n", 0.5e-6, 0.88e-6, 1e-3)
+    assert measured == pytest.approx(step, abs=1e-6)
+    assert settle == pytest.approx(SETTLE_0P1, abs=0.02e-9)
+
+
+def test_settling_band_is_the_fraction_given():
+    capture = held_capture([(0.5e-6, -0.8, TAU)])
+    _, settle = settling_time(capture, "v1p", "v1n", 0.5e-6, 0.88e-6, 1e-2)
+    assert settle == pytest.approx(TAU * math.log(1e2), abs=0.02e-9)
+
+
+def test_settling_counts_a_late_excursion():
+    capture = held_capture([(0.5e-6, -0.8, TAU)])
+    late = (capture["time"] > 0.56e-6) & (capture["time"] < 0.57e-6)
+    capture["v1p"] = np.where(late, capture["v1p"] + 0.001, capture["v1p"])
+    _, settle = settling_time(capture, "v1p", "v1n", 0.5e-6, 0.88e-6, 1e-3)
+    assert settle == pytest.approx(70e-9, abs=0.02e-9)
+
+
+def test_settling_still_moving_is_refused():
+    capture = held_capture([(0.5e-6, -0.8, 60e-9)])
+    with pytest.raises(ValueError):
+        settling_time(capture, "v1p", "v1n", 0.5e-6, 0.88e-6, 1e-3)
+
+
+@pytest.mark.parametrize("fraction, final", [(0, 0.88e-6), (1, 0.88e-6), (1e-3, 0.5e-6)])
+def test_settling_refuses_bad_arguments(fraction, final):
+    capture = held_capture([(0.5e-6, -0.8, TAU)])
+    with pytest.raises(ValueError):
+        settling_time(capture, "v1p", "v1n", 0.5e-6, final, fraction)
+
+
+def test_settling_of_no_step_is_refused():
+    capture = held_capture([])
+    with pytest.raises(ValueError):
+        settling_time(capture, "v1p", "v1n", 0.5e-6, 0.88e-6, 1e-3)
+
+
+@pytest.mark.parametrize("lag", [0.5e-9, -0.5e-9])
+def test_held_steps_timed_from_the_later_edge(lag):
+    # The output starts with the later edge, so the time is the same
+    # whichever of p2 and p2d comes last.
+    capture = held_capture([(0.5e-6, -0.8, TAU), (1.5e-6, 0.8, TAU)], lag=lag)
+    steps = held_step_settling(capture, "v1p", "v1n", 1.8, 1e-3, 380e-9)
+    assert [step for step, _ in steps] == pytest.approx([-0.8, 0.8], abs=1e-6)
+    assert [settle for _, settle in steps] == pytest.approx([SETTLE_0P1] * 2, abs=0.02e-9)
+
+
+def test_held_steps_from_p2_when_p2d_is_late():
+    # The output starts with p2 here, so a later p2d shortens the time by
+    # its lag.
+    capture = held_capture([(0.5e-6, -0.8, TAU)])
+    capture["p2d"] = np.interp(capture["time"] - 0.5e-9, capture["time"], capture["p2d"])
+    (_, settle), = held_step_settling(capture, "v1p", "v1n", 1.8, 1e-3, 380e-9)
+    assert settle == pytest.approx(SETTLE_0P1 - 0.5e-9, abs=0.02e-9)
+
+
+def test_held_steps_need_the_delayed_phase():
+    capture = held_capture([(0.5e-6, -0.8, TAU)])
+    capture["p2d"] = np.zeros_like(capture["time"])
+    with pytest.raises(ValueError):
+        held_step_settling(capture, "v1p", "v1n", 1.8, 1e-3, 380e-9)
+
+
+def int1_step_post():
+    path = Path(__file__).resolve().parents[1] / "bench" / "int1_step_post.py"
+    spec = importlib.util.spec_from_file_location("int1_step_post", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("down_tau, up_tau", [(6e-9, 4e-9), (4e-9, 6e-9)])
+def test_int1_step_takes_the_slower_step_in_both_orders(down_tau, up_tau):
+    capture = held_capture([(0.5e-6, -0.8, down_tau), (1.5e-6, 0.8, up_tau)])
+    result = int1_step_post().figures(capture, 1.8, 0.8)
+    assert result["settle_down_ns"] == pytest.approx(down_tau * math.log(1e3) * 1e9, abs=0.02)
+    assert result["settle_up_ns"] == pytest.approx(up_tau * math.log(1e3) * 1e9, abs=0.02)
+    assert result["settle_ns"] == pytest.approx(6e-9 * math.log(1e3) * 1e9, abs=0.02)
+
+
+@pytest.mark.parametrize("steps", [
+    [(0.5e-6, 0.8, TAU), (1.5e-6, -0.8, TAU)],
+    [(0.5e-6, -0.4, TAU), (1.5e-6, 0.4, TAU)],
+    [(0.5e-6, -0.8, TAU)],
+])
+def test_int1_step_refuses_wrong_steps(steps):
+    with pytest.raises(ValueError):
+        int1_step_post().figures(held_capture(steps), 1.8, 0.8)
+
+
+def test_int1_step_fails_on_a_missing_capture(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8",
+                       SIGNOFF_VREFP="1.3", SIGNOFF_VREFN="0.5")
+    path = Path(__file__).resolve().parents[1] / "bench" / "int1_step_post.py"
+    result = subprocess.run([sys.executable, str(path)], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout

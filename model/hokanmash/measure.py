@@ -202,3 +202,91 @@ def stage2_step_error(v1, v2, d1, d2, vref=0.8, cs_cf=0.5, cd_cf=0.25):
     predicted = v2[:-1] + cs_cf * v1[:-1] - cd_cf * vref * (s1[:-1] + s2[:-1])
     error = v2[1:] - predicted
     return 100.0 * math.sqrt(np.mean(error ** 2)) / vref
+
+
+# ----------------------------------------------------------------------------
+# Step settling
+# ----------------------------------------------------------------------------
+
+def edges(capture, name, level, rising=True):
+    """Times at which column `name` rises (or falls) through `level`,
+    interpolated."""
+    if name not in capture:
+        raise ValueError(f"capture has no column {name}")
+    time = capture["time"]
+    values = capture[name] - level
+    if not rising:
+        values = -values
+    cross = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    share = -values[cross] / (values[cross + 1] - values[cross])
+    return time[cross] + share * (time[cross + 1] - time[cross])
+
+
+def held_pulses(capture, name, level, min_width):
+    """Rising edges of the pulses of `name` that stay above `level` for at
+    least min_width seconds, the last one possibly until the capture ends."""
+    rises = edges(capture, name, level)
+    falls = edges(capture, name, level, rising=False)
+    end = capture["time"][-1]
+    held = []
+    for rise in rises:
+        later = falls[falls > rise]
+        fall = later[0] if later.size else end
+        if fall - rise >= min_width:
+            held.append(float(rise))
+    return held
+
+
+def settling_time(capture, positive, negative, edge, final, fraction):
+    """Step of positive - negative from `edge`, and the time after `edge` at
+    which it enters, for the last time, a band of `fraction` of the step
+    about its value at `final`.
+
+    The step starts from the value 1 ns before the edge. A step that is
+    still outside the band in the last quarter of the window is refused,
+    because its final value is not yet settled.
+    """
+    if not 0 < fraction < 1:
+        raise ValueError("fraction must lie between 0 and 1")
+    if final <= edge:
+        raise ValueError("the final value must be read after the edge")
+    start, end = (sample(capture, positive, [t])[0] - sample(capture, negative, [t])[0]
+                  for t in (edge - 1e-9, final))
+    step = end - start
+    band = abs(step) * fraction
+    if band == 0:
+        raise ValueError("the step is zero")
+
+    time = capture["time"]
+    inside = (time > edge) & (time < final)
+    times = np.concatenate(([edge], time[inside], [final]))
+    values = sample(capture, positive, times) - sample(capture, negative, times)
+    error = np.abs(values - end) - band
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        raise ValueError(f"the output never leaves the band after the edge at {edge:g} s")
+    last = outside[-1]
+    share = error[last] / (error[last] - error[last + 1])
+    settled = times[last] + share * (times[last + 1] - times[last])
+    if settled > edge + 0.75 * (final - edge):
+        raise ValueError(f"the step from {edge:g} s has not settled well before {final:g} s")
+    return float(step), float(settled - edge)
+
+
+def held_step_settling(capture, positive, negative, vdd, fraction, final_after,
+                       clock="p2", delayed="p2d", min_width=200e-9):
+    """(step, settling time) of positive - negative in each held pulse of
+    `clock`, timed from the later of its rising edge and that of `delayed`.
+
+    The final value is read final_after seconds after the clock's edge.
+    """
+    delayed_rises = edges(capture, delayed, vdd / 2)
+    steps = []
+    for rise in held_pulses(capture, clock, vdd / 2, min_width):
+        near = delayed_rises[np.abs(delayed_rises - rise) < 5e-9]
+        if near.size != 1:
+            raise ValueError(f"{delayed} has {near.size} rising edges within 5 ns "
+                             f"of the {clock} edge at {rise:g} s")
+        edge = max(rise, float(near[0]))
+        steps.append(settling_time(capture, positive, negative, edge, rise + final_after, fraction))
+    return steps
