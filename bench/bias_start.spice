@@ -1,4 +1,4 @@
-bias start-up on a supply ramp, loaded by two OTAs
+bias start-up on a supply ramp, loaded by the OTA of its stage
 
 * ============================================================================
 * bias_start.spice  bias start-up time after a supply ramp
@@ -19,13 +19,11 @@ RCM     vcms   vcmi   1k
 XBIAS   vbn vbp vcn vcp vddb 0 bias
 
 * Next stage
-* Two OTAs load every bias line with their gates. Each cmc is tied to vbn
+* The OTA loads every bias line with its gates. Its cmc is tied to vbn
 * through a kit resistor in place of the clocked CMFB, which would only add
 * its 26 fF refresh capacitors to vbn and would cost clock edges for 130 us.
-XOTA1   vcmi vcmi out1p out1n cmc1 vbn vbp vcn vcp vdd 0 ota_fc
-XOTA2   vcmi vcmi out2p out2n cmc2 vbn vbp vcn vcp vdd 0 ota_fc
-XRC1    vbn    cmc1   0      sky130_fd_pr__res_high_po  w=1 l=10
-XRC2    vbn    cmc2   0      sky130_fd_pr__res_high_po  w=1 l=10
+XOTA    vcmi vcmi outp outn cmc vbn vbp vcn vcp vdd 0 ota_fc
+XRC     vbn    cmc    0      sky130_fd_pr__res_high_po  w=1 l=10
 CWBN    vbn    0      50f
 CWBP    vbp    0      50f
 CWCN    vcn    0      50f

@@ -15,11 +15,11 @@ int1_step first integrator settling in the running modulator, both directions
 * Run length and time step
 * The output common mode leaves the start state 240 mV high at ss_1v7_m40c
 * and needs 30 cycles to come within 0.3 mV, and each mV left shows as
-* about 0.03 ns of settling. Halving tmax from 0.1 ns moves the figure by
-* 0.01 ns there.
+* about 0.03 ns of settling. Halving tmax from 0.2 ns moves the figure by
+* under 0.01 ns at every corner.
 .param warm = 30
 .param hold = 5
-.param tmax = 0.1n
+.param tmax = 0.2n
 .param vfs = {vrefp - vrefn}
 
 * First measured cycle, p2 held for 400 ns, then the second

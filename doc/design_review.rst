@@ -306,3 +306,26 @@ severity, the fix and the test or run that covers it.
      - The README's table is filled from the last whole sign-off run, each
        figure marked model, schematic or extracted, with its run.
      - README, section 2.
+
+
+5 Findings on the running modulator
+===================================
+
+The table gives the one finding made on the running modulator after every
+leaf was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Both OTAs stepped in one p2 on a shared bias, and v1's 0.8 V step
+       settled in 40.07 ns at ss_1v7_m40c.
+     - Serious
+     - A bias cell for each stage (design failures, section 8.1).
+     - ``int1_step`` in the whole modulator (row int1_settling).

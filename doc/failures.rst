@@ -9,8 +9,8 @@ hokan-mash design failures
 Each entry gives what failed, its cause and the fix. Those of sections 1 to
 5 were met on the schematic, while the first cut was built or while the
 corners were closed. Those of section 6 were met while the first integrator
-was drawn, extracted and redrawn, and those of section 7 on the model, the
-trim and the logic flow.
+was drawn, extracted and redrawn, those of section 7 on the model, the
+trim and the logic flow, and those of section 8 in the running modulator.
 
 1 Bias
 ======
@@ -575,3 +575,25 @@ trim and the logic flow.
    which signoff counts as no catch. The unit is now drawn and entered as a
    fifth Cf2 unit, which lowers both of the stage's gains and keeps v2 in
    range.
+
+
+8 Running modulator
+===================
+
+8.1 First-integrator settling slowed by the second OTA
+   ``int1_step`` ran the first integrator on a bias cell of its own, with
+   the second stage as bare capacitors, and read 38.3 ns at ss_1v7_m40c.
+   In the modulator both OTAs step in the same p2 and shared one bias
+   cell, and with the phases driven by clkbuf_4 cells the first
+   integrator's 0.8 V step took 40.07 ns there, against 40 ns. The bench
+   now runs the whole modulator, steps v1 both ways in two held p2 phases
+   and times each step from the later of the p2 and p2d edges. On the
+   shared bias it read 39.94 ns (39.95 ns with tmax halved twice). Each
+   step pulled vcp, the PMOS cascode bias, down by 33 mV within 5 ns, and
+   it took some 30 ns to return. Single ``signoff sim`` runs at
+   ss_1v7_m40c, extracted, tmax 0.1 ns, compared the remedies: 10 pF from
+   vcp to vdd gave 40.42 ns, a vcp leg of its own for int2 39.17 ns, vcp
+   and vcn legs 39.15 ns, and a bias cell for each stage 38.94 ns. Each
+   stage now has its own bias cell, as the integrators' own benches gave it,
+   and the figure moves by under 0.01 ns from tmax 0.2 to 0.1 ns at every
+   corner.
