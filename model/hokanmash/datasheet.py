@@ -349,7 +349,8 @@ def write(root, signoff, out, plots=True):
 
     text += ["## 3 Operating conditions", "",
              "Every row is held at the corners below, with vcm = 0.9 V, vrefp = 1.3 V and "
-             "vrefn = 0.5 V from the bench. Full scale is 0.8 V differential peak.", "",
+             "vrefn = 0.5 V from the bench, each driven through at most 20 ohm as in every "
+             "bench that holds the switch cells. Full scale is 0.8 V differential peak.", "",
              table(("Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"),
                    [(c["name"], c["process"], c["vdd"], c["temp"], c.get("res", "typical"))
                     for c in corners]), ""]
