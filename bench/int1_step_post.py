@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hokanmash.measure import held_step_settling, read_capture  # noqa: E402
 
-FRACTION    = 1e-3
-FINAL_AFTER = 380e-9
+FRACTION       = 1e-3
+FINAL_AFTER    = 380e-9
 STEP_TOLERANCE = 0.1
 
 
@@ -22,7 +22,7 @@ def figures(capture, vdd, vfs):
         raise ValueError(f"{len(steps)} held p2 phases, the deck holds two")
     (down, down_s), (up, up_s) = steps
     for name, step, sign in (("down", down, -1), ("up", up, 1)):
-        if sign * step < vfs * (1 - STEP_TOLERANCE) or sign * step > vfs * (1 + STEP_TOLERANCE):
+        if abs(sign * step - vfs) > STEP_TOLERANCE * vfs:
             raise ValueError(f"the {name} step is {step:.4f} V, not {sign * vfs:.2f} V")
     return {
         "step_down_v":     down,
