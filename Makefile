@@ -24,7 +24,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 # Subcells come before the cells that read them. A cell whose script is
 # not written yet is left out.
-CELLS      := ota_fc cmfb_sc int1 int2 comparator sw1 sw2 bias
+CELLS      := ota_fc cmfb_sc int1 int2 comparator sw1 sw2 bias bias1
 DRAWN      := $(filter $(basename $(notdir $(wildcard layout/*.tcl))),$(CELLS))
 
 LOGIC_DIR  := $(or $(SIGNOFF_DIR),build/logic)

@@ -25,7 +25,7 @@ VRPS    vrps  0     {vrefp}
 RRP     vrps  vrefp 20
 VRNS    vrns  0     {vrefn}
 RRN     vrns  vrefn 20
-XBIAS   vbn   vbp   vcn   vcp   vdd   0     bias
+XBIAS   vbn   vbp   vcn   vcp   vdd   0     bias1
 CWBN    vbn   0     50f
 CWBP    vbp   0     50f
 CWCN    vcn   0     50f

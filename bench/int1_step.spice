@@ -5,6 +5,7 @@ int1_step first integrator settling in the running modulator, both directions
 * ============================================================================
 
 .include ../ip/bias.spice
+.include ../ip/bias1.spice
 .include ../ip/sw1.spice
 .include ../ip/sw2.spice
 .include ../ip/comparator.spice
@@ -46,9 +47,10 @@ RRN     vrns  vrefn 20
 * Input
 * ----------------------------------------------------------------------------
 * At +FS with d1 high the sampled input equals the DAC level, so v1 holds
-* +0.4 V while the loops settle. The input turns to -FS in p2 of the cycle
-* before each measured one, which moves v1 by 0.8 V against the last
-* decision, down to -0.4 V and, after the hold cycles, back up.
+* +0.4 V while the loops settle. In p2 of the cycle before each measured one
+* the input turns to the other end of full scale, which moves v1 by 0.8 V
+* against the last decision: down to -0.4 V, then after the hold cycles
+* back up to +0.4 V.
 VINP    vips  0     PWL(0 {vcm + vfs / 2} {tdown - 80n} {vcm + vfs / 2} {tdown - 79.8n} {vcm - vfs / 2}
 +                       {tup - 80n} {vcm - vfs / 2} {tup - 79.8n} {vcm + vfs / 2})
 RINP    vips  vinp  100

@@ -12,7 +12,7 @@ int_loop loop gain of both integrators by Tian's method, p2, p1 and non-overlap
 * ----------------------------------------------------------------------------
 * A shared reference would carry one copy's injection into the other through
 * its source resistance, and Tian's method needs the two copies apart.
-.subckt supplies vdd vcm vrefp vrefn vinp vinn vbn vbp vcn vcp
+.subckt supplies vdd vcm vrefp vrefn vinp vinn
 VDD     vdds  0     {vdd}
 RDD     vdds  vdd   1
 VCMS    vcms  0     {vcm}
@@ -23,13 +23,18 @@ VRNS    vrns  0     {vrefn}
 RRN     vrns  vrefn 20
 RINP    vcm   vinp  100
 RINN    vcm   vinn  100
-XBIAS   vbn   vbp   vcn   vcp   vdd   0     bias
 .ends supplies
 
-XSUP1A  vdd1a vcm1a vrp1a vrn1a vip1a vin1a vbn1a vbp1a vcn1a vcp1a supplies
-XSUP1B  vdd1b vcm1b vrp1b vrn1b vip1b vin1b vbn1b vbp1b vcn1b vcp1b supplies
-XSUP2A  vdd2a vcm2a vrp2a vrn2a vip2a vin2a vbn2a vbp2a vcn2a vcp2a supplies
-XSUP2B  vdd2b vcm2b vrp2b vrn2b vip2b vin2b vbn2b vbp2b vcn2b vcp2b supplies
+XSUP1A  vdd1a vcm1a vrp1a vrn1a vip1a vin1a supplies
+XSUP1B  vdd1b vcm1b vrp1b vrn1b vip1b vin1b supplies
+XSUP2A  vdd2a vcm2a vrp2a vrn2a vip2a vin2a supplies
+XSUP2B  vdd2b vcm2b vrp2b vrn2b vip2b vin2b supplies
+
+* Each stage's own bias cell
+XB1A    vbn1a vbp1a vcn1a vcp1a vdd1a 0     bias1
+XB1B    vbn1b vbp1b vcn1b vcp1b vdd1b 0     bias1
+XB2A    vbn2a vbp2a vcn2a vcp2a vdd2a 0     bias
+XB2B    vbn2b vbp2b vcn2b vcp2b vdd2b 0     bias
 
 * ----------------------------------------------------------------------------
 * Phases held at DC, set for each run

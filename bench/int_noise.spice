@@ -22,7 +22,7 @@ VRPS    vrps  0     {vrefp}
 RRP     vrps  vrefp 20
 VRNS    vrns  0     {vrefn}
 RRN     vrns  vrefn 20
-XBIAS1  vbn1  vbp1  vcn1  vcp1  vdd   0     bias
+XBIAS1  vbn1  vbp1  vcn1  vcp1  vdd   0     bias1
 XBIAS2  vbn2  vbp2  vcn2  vcp2  vdd   0     bias
 CWBN1   vbn1  0     50f
 CWBN2   vbn2  0     50f

@@ -4,7 +4,7 @@ ota_dc open-loop DC gain of the OTA inside the first integrator
 * ota_dc.spice  first-integrator OTA gain over the output range
 * ============================================================================
 
-.include ../ip/bias.spice
+.include ../ip/bias1.spice
 .include ../ip/int1.spice
 
 * ----------------------------------------------------------------------------
@@ -38,7 +38,7 @@ VSUP    vdds   0      {vdd}
 RSUP    vdds   vdd    0.5
 VCMS    vcms   0      {vcm}
 RCM     vcms   vcm    100
-XBIAS   vbn    vbp    vcn    vcp    vdd    0      bias
+XBIAS   vbn    vbp    vcn    vcp    vdd    0      bias1
 
 * ----------------------------------------------------------------------------
 * CMFB clocks

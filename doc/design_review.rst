@@ -325,7 +325,8 @@ leaf was drawn.
      - Covered by
    * - M1
      - Both OTAs stepped in one p2 on a shared bias, and v1's 0.8 V step
-       settled in 40.07 ns at ss_1v7_m40c.
+       took 40.07 ns at ss_1v7_m40c.
      - Serious
-     - A bias cell for each stage (design failures, section 8.1).
-     - ``int1_step`` in the whole modulator (row int1_settling).
+     - A bias cell for each stage, the first with three times the vcp leg
+       (design failures 8.1).
+     - ``int1_step`` in the modulator.

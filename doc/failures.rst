@@ -590,11 +590,20 @@ trim and the logic flow, and those of section 8 in the running modulator.
    now runs the whole modulator, steps v1 both ways in two held p2 phases
    and times each step from the later of the p2 and p2d edges. On the
    shared bias it read 39.94 ns (39.95 ns with tmax halved twice). Each
-   step pulled vcp, the PMOS cascode bias, down by 33 mV within 5 ns, and
-   it took some 30 ns to return. Single ``signoff sim`` runs at
-   ss_1v7_m40c, extracted, tmax 0.1 ns, compared the remedies: 10 pF from
-   vcp to vdd gave 40.42 ns, a vcp leg of its own for int2 39.17 ns, vcp
-   and vcn legs 39.15 ns, and a bias cell for each stage 38.94 ns. Each
-   stage now has its own bias cell, as the integrators' own benches gave it,
-   and the figure moves by under 0.01 ns from tmax 0.2 to 0.1 ns at every
-   corner.
+   step pulled vcp, the PMOS cascode bias, down by 33 mV within 5 ns and
+   up past its level as the slewing ended, and the second OTA's gates made
+   vcp stiffer. Single ``signoff sim`` runs at ss_1v7_m40c, extracted,
+   compared the remedies by the step and by the first output's common
+   mode 46 ns after the edge, at the end of a normal p2: shared, 39.94 ns
+   and -7.5 mV; 10 pF from vcp to vdd, 40.42 ns; a bias cell for each
+   stage, 38.94 ns and -13.4 mV; the same with 2, 4 or 8 pF on the first
+   vcp, 39.97, 40.18 and 40.33 ns; with two, three or four times its vcp
+   leg, 39.03, 39.31 and 39.53 ns and -9.1, -6.3 and -4.8 mV. A bias cell
+   for each stage alone met the step, but in the clean-clone CI run the
+   common mode at cycle 40 of ``model_replay`` at ss_1v7_m40c read
+   5.13 mV against ``replay_common_mode``'s 5 mV (3.39 mV shared). The
+   second integrator keeps bias as it was, because its step to 1% in
+   ``int2_step`` took 40.49 ns with the vcp leg doubled. The first stage
+   now has bias1, with three times the vcp leg: 39.31 ns, and 2.50 mV at
+   cycle 40 of the replay. The figure moves by under 0.01 ns from tmax 0.2
+   to 0.1 ns at every corner.

@@ -6,8 +6,9 @@
 
 * Bias, one cell a stage
 * Each OTA has bias lines of its own, so that the step of one never moves
-* the cascode bias of the other while it settles.
-XBIAS1  vbn1  vbp1  vcn1  vcp1  vdd   vss   bias
+* the cascode bias of the other while it settles. bias1 has three times the
+* vcp leg of bias, for the first stage's common mode at the end of p2.
+XBIAS1  vbn1  vbp1  vcn1  vcp1  vdd   vss   bias1
 XBIAS2  vbn2  vbp2  vcn2  vcp2  vdd   vss   bias
 
 * First stage

@@ -2,7 +2,12 @@
 # bias.tcl  constant-gm bias layout
 # ============================================================================
 
-load bias
+# The first stage's bias1 is drawn by this script with three fingers in
+# each device of the vcp leg.
+if {![info exists cell]} {set cell bias}
+if {![info exists vcp_nf]} {set vcp_nf 1}
+
+load $cell
 cellname delete (UNNAMED)
 units internal
 snap internal
@@ -229,10 +234,15 @@ set mirror {botc 1 topc 0}
 set small  {botc 0 topc 1}
 
 set x [expr {$x_res + 8.21 + $apart}]
-foreach name {xmncp xmn2a xmn2b xmn1 xmn2c xmn2d} {
+set x [device xmncp nfet_01v8 $x $row_n 20 2 $vcp_nf {*}$mirror]
+foreach name {xmn2a xmn2b xmn1 xmn2c xmn2d} {
     set x [device $name nfet_01v8 $x $row_n 20 2 1 {*}$mirror]
 }
-set x [device xmcn1 nfet_01v8 [expr {$x + 1.0}] $row_n 16 1 1 {*}$mirror]
+# More fingers in the vcp leg lengthen XMCP1 and XMCP2 in the PMOS row, so
+# the rest of the NMOS row moves by as much and the start-up stack keeps
+# its place under the st riser.
+set shift [expr {($vcp_nf - 1) * ((1 + 0.29) + (2 + 0.29))}]
+set x [device xmcn1 nfet_01v8 [expr {$x + 1.0 + $shift}] $row_n 16 1 1 {*}$mirror]
 set x [device xmcn2 nfet_01v8 [expr {$x + $apart}] $row_n 3 2 1 {*}$small]
 set x [device xms1  nfet_01v8 [expr {$x + 1.0}] $row_n 2 1 1 {*}$small]
 set x [device xms2  nfet_01v8 [expr {$x + $apart}] $row_n 1 1 1 {*}$small]
@@ -255,9 +265,9 @@ set x [device xmp1  pfet_01v8 [expr {[lindex $dev(xmn1) 0] - 5.145}] $row_p 48 2
 set x_pmos [expr {$x - 3.43}]
 set x [device xmp2  pfet_01v8 $x $row_p 48 2 1 {*}$mirror]
 set x [device xmpcn pfet_01v8 $x $row_p 48 2 1 {*}$mirror]
-set x [device xmcp1 pfet_01v8 [expr {$x + 1.0}] $row_p 36 1 1 {*}$mirror]
+set x [device xmcp1 pfet_01v8 [expr {$x + 1.0}] $row_p 36 1 $vcp_nf {*}$mirror]
 set x_cascode $x
-set x [device xmcp2 pfet_01v8 [expr {$x + $apart}] $row_p 17.3 2 1 {*}$mirror]
+set x [device xmcp2 pfet_01v8 [expr {$x + $apart}] $row_p 17.3 2 $vcp_nf {*}$mirror]
 # The stack stands where the drain of XMS3B lies under the st riser.
 set x [device xms3a pfet_01v8 [expr {$x_st - 1.145 - 5.145}] $row_p 0.42 2 1 {*}$small]
 set x [device xms3b pfet_01v8 $x $row_p 0.42 2 1 {*}$small]
@@ -382,8 +392,11 @@ gatebar xmcp1 xmcp2 bottom
 diode xmcp1 0
 
 # pcx
-bridge xmcp1 1 xmcp2 0 [expr {$row_p + 15.5}] [expr {$row_p + 16.0}]
+bridge xmcp1 $vcp_nf xmcp2 0 [expr {$row_p + 15.5}] [expr {$row_p + 16.0}]
 netlabel pcx m1 [column xmcp2 0] [expr {$row_p + 15.75}]
+if {$vcp_nf > 1} {
+    strap [expr {$row_p + 16.5}] [expr {$row_p + 17.5}] {xmcp1 odd xmcp2 even}
+}
 
 # Start-up stack: vdd source to the rail, stx across the ring, gates on
 # a vcn bar out to its trunk, st drain onto the riser
@@ -426,8 +439,8 @@ pin vss 6 $x_vss 1.2
 # ----------------------------------------------------------------------------
 
 select top cell
-puts "bias bbox [lmap value [box values] {expr {$value * 0.005}}] um"
-save bias
+puts "$cell bbox [lmap value [box values] {expr {$value * 0.005}}] um"
+save $cell
 writeall force
-gds write bias.gds
+gds write $cell.gds
 quit -noprompt

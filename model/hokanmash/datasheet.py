@@ -18,7 +18,8 @@ from .trim import CODES, read_capture
 
 DRAWN        = ("int1", "int2", "comparator", "sw1", "sw2", "bias")
 CONFIGS      = ("hokan_mash",) + DRAWN
-LAYOUT_CELLS = ("ota_fc", "cmfb_sc") + DRAWN
+PICTURED     = DRAWN + ("bias1",)
+LAYOUT_CELLS = ("ota_fc", "cmfb_sc") + PICTURED
 MODEL_BENCH  = "model_sndr"
 LEVEL_NAME   = re.compile(r"^sndr_m(\d+)dbfs_db$")
 FIGURE_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -452,7 +453,7 @@ def write(root, signoff, out, plots=True):
              "cells' areas and extracted wiring are listed below, from the configuration that "
              "signs each.", "",
              table(("Cell", "Area (um2)", "Extracted wiring (fF)", "Signed by"), layout_rows), ""]
-    text += [f"![{cell} layout]({cell}_layout.png)" for cell in DRAWN] + [""]
+    text += [f"![{cell} layout]({cell}_layout.png)" for cell in PICTURED] + [""]
 
     text += ["## 8 Run times", "",
              "The wall times of the checks of each signoff run are listed below.", "",
