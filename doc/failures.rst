@@ -289,7 +289,9 @@ trim and the logic flow, and those of section 8 in the running modulator.
    and 100 um puts it at 4.29 mV and this crossing at 5.24 mV, so the span
    itself must shrink, in the CMFB. With every leaf drawn the same
    crossing read 5.38 mV, and with bias1 for the first stage it reads
-   5.15 mV (``make crossings``, 2026-12-23).
+   5.15 mV (``make crossings``, 2026-12-23), while the power-up ripple at
+   ss_1v7_m40c fell to 2.92 mV, which may leave room to move the common
+   mode by the sinks. That has not been tried.
 
 6.10 Contact spacing on shared guard-ring sides of the bias cell
    Where guard rings of different heights were abutted in the bias cell

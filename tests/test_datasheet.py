@@ -116,6 +116,15 @@ def test_rows_carry_signoff_texts_and_sources(project, tmp_path):
     assert "At tt_1v8_27c the transistor record and the model both prefer code 1." in text
 
 
+def test_a_drawn_cell_is_signed_by_its_own_configuration(project, tmp_path):
+    # Every report of the tree gives the area of every cell, as int1.toml
+    # does for int2, so the row names the cell's own configuration.
+    text = datasheet_text(project, signoff_tree(tmp_path), tmp_path)
+    assert "| int2 | 100 | 100 | `signoff/int2.toml` |" in text
+    assert "| bias1 | 100 | 100 | `signoff/int1.toml` |" in text
+    assert "| ota_fc | 100 | 100 | `signoff/int1.toml` |" in text
+
+
 @pytest.mark.parametrize("worst", ["ss_1v7_105c", "ff_1v9_m40c"])
 def test_worst_corner_is_signoffs(project, tmp_path, worst):
     text = datasheet_text(project, signoff_tree(tmp_path, worst=worst), tmp_path)

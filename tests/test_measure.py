@@ -2,7 +2,6 @@
 # test_measure.py  capture reading and modulator figures
 # ============================================================================
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -415,18 +414,10 @@ def test_held_steps_need_the_delayed_phase():
         held_step_settling(capture, "v1p", "v1n", 1.8, 1e-3, 380e-9)
 
 
-def int1_step_post():
-    path = Path(__file__).resolve().parents[1] / "bench" / "int1_step_post.py"
-    spec = importlib.util.spec_from_file_location("int1_step_post", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.mark.parametrize("down_tau, up_tau", [(6e-9, 4e-9), (4e-9, 6e-9)])
-def test_int1_step_takes_the_slower_step_in_both_orders(down_tau, up_tau):
+def test_int1_step_takes_the_slower_step_in_both_orders(bench_script, down_tau, up_tau):
     capture = held_capture([(0.5e-6, -0.8, down_tau), (1.5e-6, 0.8, up_tau)])
-    result = int1_step_post().figures(capture, 1.8, 0.8)
+    result = bench_script("int1_step_post").figures(capture, 1.8, 0.8)
     assert result["settle_down_ns"] == pytest.approx(down_tau * math.log(1e3) * 1e9, abs=0.02)
     assert result["settle_up_ns"] == pytest.approx(up_tau * math.log(1e3) * 1e9, abs=0.02)
     assert result["settle_ns"] == pytest.approx(6e-9 * math.log(1e3) * 1e9, abs=0.02)
@@ -437,9 +428,9 @@ def test_int1_step_takes_the_slower_step_in_both_orders(down_tau, up_tau):
     [(0.5e-6, -0.4, TAU), (1.5e-6, 0.4, TAU)],
     [(0.5e-6, -0.8, TAU)],
 ])
-def test_int1_step_refuses_wrong_steps(steps):
+def test_int1_step_refuses_wrong_steps(bench_script, steps):
     with pytest.raises(ValueError):
-        int1_step_post().figures(held_capture(steps), 1.8, 0.8)
+        bench_script("int1_step_post").figures(held_capture(steps), 1.8, 0.8)
 
 
 def test_int1_step_fails_on_a_missing_capture(tmp_path):

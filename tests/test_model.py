@@ -523,17 +523,8 @@ def test_fit_budget_on_the_fit_stimulus():
 # Spread of short sine records
 # ----------------------------------------------------------------------------
 
-def sine_spread():
-    import importlib.util
-    path = Path(__file__).resolve().parents[1] / "bench" / "sine_spread.py"
-    spec = importlib.util.spec_from_file_location("sine_spread", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_sine_spread_input_is_the_deck_tone():
-    module = sine_spread()
+def test_sine_spread_input_is_the_deck_tone(bench_script):
+    module = bench_script("sine_spread")
     x = module.sine_input()
     assert len(x) == 4136
     # three periods over the 4096 cycles of the record, sampled 46 ns in
@@ -542,19 +533,19 @@ def test_sine_spread_input_is_the_deck_tone():
         2 * math.pi * 3 * ((module.WARM + 4096 // 12) + 0.46) / 4096))
 
 
-def test_sine_spread_of_the_ideal_cascade_is_nil():
-    module = sine_spread()
+def test_sine_spread_of_the_ideal_cascade_is_nil(bench_script):
+    module = bench_script("sine_spread")
     values = module.spread(draws=3, offset1=0.0, offset2=0.0, leak=0.0)
     ideal = module.record_sndr(module.sine_input())
     assert list(values) == pytest.approx([ideal] * 3, abs=1e-9)
     assert 68 < ideal < 76
 
 
-def test_sine_spread_draws_differ():
-    values = sine_spread().spread(draws=6)
+def test_sine_spread_draws_differ(bench_script):
+    values = bench_script("sine_spread").spread(draws=6)
     assert values.std() > 0.3
 
 
-def test_sine_spread_needs_two_draws():
+def test_sine_spread_needs_two_draws(bench_script):
     with pytest.raises(ValueError):
-        sine_spread().spread(draws=1)
+        bench_script("sine_spread").spread(draws=1)

@@ -440,7 +440,9 @@ def write(root, signoff, out, plots=True):
                   if data.get("status") in ("pass", "fail", "open")]
     layout_rows = []
     for cell in LAYOUT_CELLS:
-        signed = next((name for name in DRAWN
+        # A cell's own configuration first, since another may list it too
+        candidates = [cell] * (cell in DRAWN) + list(DRAWN)
+        signed = next((name for name in candidates
                        if f"{cell}.area_um2" in reports[name]["figures"]), None)
         if signed is None:
             raise InputError(f"no configuration gives the area of {cell}")

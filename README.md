@@ -20,7 +20,7 @@ is SystemVerilog, and the model and measurement code are Python.
  vrefp,vrefn ─► (DAC1 ◄── d1)     │                │                 ▲      ▲
                                   └──► sw2 ──► int2 ──v2──► comp2 ──d2──┘  k[3:0]
                                       (DAC2 ◄── d1, d2)
- bias ──► vbn vbp vcn vcp ──► int1, int2        p1 p1d p2 p2d ──► sw1 sw2 comparators logic
+ bias1 ──► int1, bias ──► int2 (vbn vbp vcn vcp)    p1 p1d p2 p2d ──► sw1 sw2 comparators logic
 ```
 
 The blocks are listed below, one subcircuit a file under `ip/`. The leaf
@@ -31,7 +31,8 @@ cells are judged by `signoff`, and the parents are included by the benches.
 | `ota_fc` | folded cascode, nfet_01v8_lvt input pair, PMOS folding sources, NMOS sinks under CMFB control, 1.06 pF output compensation a side, drawn in 40 to 60 um fingers |
 | `cmfb_sc` | switched-capacitor CMFB, Cc = 0.1 pF and Cr = 26 fF, transmission gates, its own clock inverters |
 | `comparator` | StrongARM latch, buffer inverters, NAND SR latch, strobe inverter on p2d |
-| `bias` | beta multiplier with res_high_po and start-up, cascode bias legs |
+| `bias` | beta multiplier with res_high_po and start-up, cascode bias legs, for the second integrator |
+| `bias1` | the same with three times the vcp leg, for the first integrator |
 | `sw1`, `sw2` | bottom-plate sampling and 1-bit DAC switches, clock inverters and DAC gating |
 | `int1`, `int2` | OTA, CMFB and the 0.5 pF cap_mim_m3_1 units (Cs 2 and Cf 4 a side, and Cd1 and Cd2 1 a side in int2) |
 | `modulator` | the whole analog circuit |
@@ -51,90 +52,97 @@ less time (section 8).
 The table gives each row of the specification, its limit, and the worst
 figure over the four corners (tt_1v8_27c, ss_1v7_105c, ss_1v7_m40c,
 ff_1v9_m40c) with the corner where signoff found it. The last column gives
-the figure of the run before the comparators, switches, bias and second
-integrator were drawn, in which they were schematics with estimated wire
-loads, where the row's figure moved.
+the figure of the clean-clone run before each stage had its own bias cell,
+where the row's figure moved. `int1_settling` then came from a step of the
+first integrator alone, on a bias cell of its own, and the present bench,
+which runs the whole modulator, read 39.94 ns on the shared bias at
+ss_1v7_m40c (single `signoff sim` run, design failures 8.1).
 
-| Row | Limit | Worst figure | Where | Source | Leaves as schematics |
+| Row | Limit | Worst figure | Where | Source | One shared bias cell |
 |---|---|---|---|---|---|
 | ota_dc_gain, lowest incremental gain over +-0.7 V | >= 60 dB | 64.1 dB | ss_1v7_105c | extracted | |
-| int1_settling, -0.4 to +0.4 V into 0.1% | <= 40 ns | 38.3 ns | ss_1v7_m40c | extracted | 37.2 ns |
-| int_phase_margin, p2 | >= 60 deg | 66.0 deg | ff_1v9_m40c | extracted | 65.5 deg |
-| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.6 deg | ss_1v7_m40c | extracted | 88.7 deg |
-| bias_startup, 1 us and 100 us ramps | <= 5 us | 1.24 us | ss_1v7_m40c, 1 us | extracted | 1.23 us |
+| int1_settling, 0.8 V steps both ways in the running modulator, into 0.1% | <= 40 ns | 39.3 ns | ss_1v7_m40c | extracted | 38.3 ns, first integrator alone |
+| int_phase_margin, p2 | >= 60 deg | 66.0 deg | ff_1v9_m40c | extracted | |
+| cmfb_phase_margin, lower of p1 and p2 | >= 45 deg | 88.6 deg | ss_1v7_m40c | extracted | |
+| bias_startup, bias of the second stage, 1 us and 100 us ramps | <= 5 us | 0.61 us | ss_1v7_m40c, 1 us | extracted | 1.24 us, loaded by both OTAs |
 | dc_error_typical | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted | |
 | dc_error | <= 1 %FS | 0.063 %FS | tt_1v8_27c | extracted | |
-| dc_error_mismatch, 5 samples | <= 1 %FS | 0.094 %FS | tt_1v8_27c | extracted | 0.16 %FS |
-| power | <= 3 mW | 1.62 mW | tt_1v8_27c | extracted | 1.59 mW |
-| sndr_trimmed | >= 68 dB | 72.64 dB | ss_1v7_m40c | model | 72.57 dB at tt_1v8_27c |
-| sndr_trimmed_stretch (printed) | >= 74 dB | 72.64 dB, missed | ss_1v7_m40c | model | |
-| sndr_untrimmed (printed) | | 72.64 dB | ss_1v7_m40c | model | 72.57 dB |
-| model_agreement | <= 1 %FS | 0.17 %FS | ss_1v7_m40c | model against extracted | 0.33 %FS at ff_1v9_m40c |
+| dc_error_mismatch, 5 samples | <= 1 %FS | 0.125 %FS | tt_1v8_27c | extracted | 0.094 %FS |
+| power | <= 3 mW | 1.84 mW | tt_1v8_27c | extracted | 1.62 mW |
+| sndr_trimmed | >= 68 dB | 72.70 dB | ff_1v9_m40c | model | 72.64 dB at ss_1v7_m40c |
+| sndr_trimmed_stretch (printed) | >= 74 dB | 72.70 dB, missed | ff_1v9_m40c | model | |
+| sndr_untrimmed (printed) | | 72.70 dB | ff_1v9_m40c | model | 72.64 dB at ss_1v7_m40c |
+| model_agreement | <= 1 %FS | 0.15 %FS | ss_1v7_m40c | model against extracted | 0.17 %FS |
 | logic_bench | 0 failures | 0 | | RTL | |
 | logic_reset | 0 unknown | 0 | | RTL | |
 | logic_routing | 0 | 0 | | routed logic | |
 | logic_setup | >= 0 ns | 46.9 ns | | routed logic | |
 | logic_hold | >= 0 ns | 0.107 ns | | routed logic | |
 
-The model rows moved mostly with the fit's new term for the bottom plates'
-coupling at the moment of reading (design failures 7.18), which the drawn
-cells made larger. The datasheet, `doc/datasheet.md`, gives every row with
-signoff's own text and the plots of the model and of the transistor sine
-records.
+The second bias cell and bias1's two added legs take the power from 1.62 to
+1.84 mW at tt_1v8_27c. The model rows moved with the fits of the first
+stage, which now run on bias1. The datasheet, `doc/datasheet.md`, gives
+every row with signoff's own text and the plots of the model and of the
+transistor sine records.
 
 Every DC error is a whole number of steps of 1/3200 of full scale
 (0.031 %FS), the resolution of the sinc2 average of the bitstreams over its
-window of 2 x 80 cycles, so 0.063 %FS is two steps. The model's trim chose
-code 0 at every corner, because the first integrator's leak (section 3)
-stays below half a step of the code, so the trimmed and untrimmed figures
-are equal. The stretch goal of 74 dB lies above the ideal cascade's
-quantization floor of 72 to 73 dB and stays unmet.
+window of 2 x 80 cycles, so 0.063 %FS is two steps and 0.125 %FS four. The
+model's trim chose code 0 at every corner, because the first integrator's
+leak (section 3) stays below half a step of the code, so the trimmed and
+untrimmed figures are equal. The stretch goal of 74 dB lies above the ideal
+cascade's quantization floor of 72 to 73 dB and stays unmet.
 
 The project adds the rows below. They hold the second stage, the loops
-outside p2, the start from rest, the offsets and the switches to the plan's
-budgets, and come from the same run.
+outside p2, the start from rest, the first stage's bias, the offsets and
+the switches to the plan's budgets, and come from the same run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | stage1_decisions, d1 against sign(v1) beyond 30 mV | 0 | 0 | every corner | extracted |
 | stage2_decisions, d2 against sign(v2) beyond 30 mV | 0 | 0 | every corner | extracted |
-| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.096 %FS | ff_1v9_m40c | extracted |
+| stage2_function, one-step replay of v2, rms | <= 1 %FS | 0.095 %FS | ff_1v9_m40c | extracted |
 | stage2_model_agreement, replay of v2 | <= 1 %FS | 0.32 %FS | ff_1v9_m40c | model against extracted |
-| replay_common_mode, cycle 40 of the replay | <= 5 mV | 3.39 mV | ss_1v7_m40c | extracted |
+| replay_common_mode, cycle 40 of the replay | <= 5 mV | 2.50 mV | ss_1v7_m40c | extracted |
+| bias1_startup, bias of the first stage, 1 us and 100 us ramps | <= 5 us | 0.63 us | ss_1v7_m40c, 1 us | extracted |
 | hold_phase_margin, p1 | >= 45 deg | 50.7 deg | ff_1v9_m40c | extracted |
 | gap_phase_margin, every switch open | >= 45 deg | 50.7 deg | ff_1v9_m40c | extracted |
-| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.76 mV | ff_1v9_m40c | extracted |
-| powerup_common_mode_ripple, worst cycle | <= 5 mV | 4.12 mV | ss_1v7_m40c | extracted |
-| powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | tt_1v8_27c | extracted |
+| powerup_common_mode, window mean, cycles 60 to 139 | <= 5 mV | 1.85 mV | ff_1v9_m40c | extracted |
+| powerup_common_mode_ripple, worst cycle | <= 5 mV | 2.92 mV | ss_1v7_m40c | extracted |
+| powerup_dc_error, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS | ss_1v7_m40c | extracted |
 | comparator_decision at 1 mV | <= 3 ns | 1.53 ns | ss_1v7_m40c | extracted |
 | comparator_sign | 0 | 0 | every corner | extracted |
 | comparator_offset, mean -+ 3 sigma, 5 samples | within +-30 mV | -11.8 to +11.8 mV | tt_1v8_27c | extracted |
-| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.65 mV | tt_1v8_27c | extracted |
-| int1_offset, without mismatch | within +-2 mV | -0.020 mV | ff_1v9_m40c | extracted |
+| int1_offset_mismatch, sigma, 5 samples | <= 2 mV | 0.72 mV | tt_1v8_27c | extracted |
+| int1_offset, without mismatch | within +-2 mV | -0.019 mV | ff_1v9_m40c | extracted |
 | switch_ron | <= 1 kohm | 690 ohm | ss_1v7_m40c | extracted |
 
-Before the leaves were drawn, `stage2_model_agreement` read 0.058 %FS,
-`comparator_decision` 1.22 ns, `comparator_offset` -9.3 to +12.4 mV,
-`int1_offset_mismatch` 0.88 mV and `switch_ron` 718 ohm. The switches are
-single fingers now, which lowers their resistance by 4%, and the
-comparator's extracted wiring slows its decision.
+On the shared bias `replay_common_mode` read 3.39 mV and
+`powerup_common_mode_ripple` 4.12 mV. The first OTA's step pulls its
+cascode bias vcp down as it starts and up as it ends, which moves the
+output common mode late in p2, and bias1's stronger vcp leg holds it there
+(design failures 8.1).
 
 Each drawn cell is signed by its own configuration, with the rows below on
-its extraction, from the same run. The limits are the plan's budgets. The
-cells around it there are schematics, so `int1_settling` reads 37.0 ns in
-`signoff/int1.toml` against 38.3 ns in the modulator's run, where every
-neighbour is extracted.
+its extraction, from the same run. The limits are the plan's budgets, and
+bias1's current is held to the plan's 110 uA for the bias plus 27.5 uA for
+each of its two added legs. In `signoff/int1.toml` int2 is extracted and
+the bias cells, switches and comparators are schematics, so `int1_settling`
+reads 38.2 ns there against 39.3 ns in the modulator's run, where every
+cell is extracted.
 
 | Configuration | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|
 | `signoff/int1.toml` | ota_dc_gain | >= 60 dB | 64.1 dB | ss_1v7_105c |
-| `signoff/int1.toml` | int1_settling, 0.1% | <= 40 ns | 37.0 ns | ss_1v7_m40c |
+| `signoff/int1.toml` | int1_settling, 0.1% | <= 40 ns | 38.2 ns | ss_1v7_m40c |
 | `signoff/int2.toml` | int2_settling, 0.8 V step into 1% | <= 40 ns | 39.85 ns | ss_1v7_m40c |
 | `signoff/comparator.toml` | comparator_decision_drawn, 1 mV | <= 3 ns | 1.53 ns | ss_1v7_m40c |
 | `signoff/sw1.toml` | sw1_ron, largest path | <= 1 kohm | 690 ohm | ss_1v7_m40c |
 | `signoff/sw2.toml` | sw2_ron, largest path | <= 1 kohm | 690 ohm | ss_1v7_m40c |
-| `signoff/bias.toml` | bias_startup, 1 us and 100 us ramps | <= 5 us | 1.24 us | ss_1v7_m40c, 1 us |
-| `signoff/bias.toml` | bias_current | <= 110 uA | 82.0 uA | ss_1v7_105c |
+| `signoff/bias.toml` | bias_startup, 1 us and 100 us ramps | <= 5 us | 0.61 us | ss_1v7_m40c, 1 us |
+| `signoff/bias.toml` | bias_current | <= 110 uA | 81.9 uA | ss_1v7_105c |
+| `signoff/bias.toml` | bias1_startup, 1 us and 100 us ramps | <= 5 us | 0.63 us | ss_1v7_m40c, 1 us |
+| `signoff/bias.toml` | bias1_current | <= 165 uA | 122.4 uA | ss_1v7_105c |
 
 The second integrator's settling is held at 1% because a settling error of
 the second stage scales every step of v2 alike, which its comparator does
@@ -166,21 +174,23 @@ temperature ends (ff_1v9_m40c_rchi, ff_1v9_105c_rchi).
 
 Every row of those benches was met at every crossing but one case. The
 lowest gain over +-0.7 V was 61.2 dB, at ss_1v7_105c_rclo, where the bias
-runs 1.5 times its typical current. The longest settling was 38.8 ns, at
-ff_1v9_m40c_rchi, where the high-resistance bias runs low. The lowest hold
-and gap margins were 50.7 degrees, the largest DC error 0.063% of full
-scale, the largest power 2.25 mW and the largest switch resistance 690 ohm.
+runs 1.5 times its typical current. The longest settling of the first
+integrator in the running modulator was 38.9 ns, at ff_1v9_m40c_rchi, where
+the high-resistance bias runs low. The lowest hold and gap margins were
+50.7 degrees, the largest DC error 0.063% of full scale, the largest power
+2.55 mW, at ss_1v7_105c_rclo, and the largest switch resistance 690 ohm.
 
 The case that misses is the one seen before the leaves were drawn: at
-ff_1v7_105c the output common mode of the first integrator stood 5.38 mV
+ff_1v7_105c the output common mode of the first integrator stood 5.15 mV
 above vcm at the end of p2 of cycle 40 (5.24 mV before), against the 5 mV
 check of `modulator_dc`, so the run gave no figures to its rows (its post
 step still printed a DC error of 0.000% of full scale and no decision
 against the sign of its integrator). The difference between the phases
-grows with temperature and is the CMFB's, and moving the whole common mode
-down would push the power-up ripple at ss_1v7_m40c (4.12 mV) past its own
-5 mV row. The case is listed here and in design failures 6.9, and no CI row
-reads it.
+grows with temperature and is the CMFB's. On the shared bias, moving the
+whole common mode down by the sinks' width would have pushed the power-up
+ripple at ss_1v7_m40c past its 5 mV row. With bias1 that ripple reads
+2.92 mV, so such a move may now fit both checks, and it has not been tried.
+The case is listed here and in design failures 6.9, and no CI row reads it.
 
 ### 2.2 Sine input
 
@@ -194,24 +204,29 @@ quantization and distortion but no thermal noise.
 
 | Figure | tt_1v8_27c | ss_1v7_105c |
 |---|---|---|
-| SNDR at code 0 | 73.31 dB | 75.67 dB |
-| Best code of the record | 0 | 0 |
-| HD2, HD3 | below -76.6 dBc | below -79.1 dBc |
-| v1 and v2 peaks | 0.600 and 0.391 V | 0.594 and 0.396 V |
+| SNDR at code 0 | 74.26 dB | 73.82 dB |
+| Best code of the record | 2, 74.59 dB | 0 |
+| HD2, HD3 | below -77.6 dBc | below -77.2 dBc |
+| v1 and v2 peaks | 0.600 and 0.390 V | 0.594 and 0.397 V |
 | Decisions against the sign of the integrator | 0 | 0 |
-| Model SNDR at the same corner (262,144 cycles, noise added), and its code | 72.86 dB, code 0 | 72.91 dB, code 0 |
-| CPU time, KLU | 3,019 s | 2,821 s |
+| Model SNDR at the same corner (262,144 cycles, noise added), and its code | 72.73 dB, code 0 | 72.81 dB, code 0 |
+| CPU time, KLU, with up to five runs sharing the machine | 4,114 s | 3,877 s |
 
 Neither harmonic stands 10 dB above the noise that a fit at its frequency
-picks up, so both are given as bounds. Both records now prefer code 0, as
-the model does. On the earlier drawing, with only the first integrator
-drawn, they preferred codes 1 and 2 (71.86 and 74.53 dB at code 0, 4,034
-and 3,755 s on the default solver). A record of 4,096 cycles resolves the
-codes coarsely (0.23 dB between codes 0 and 1 at tt_1v8_27c), and a trim on
-a part runs on the part's own 262,144-cycle capture. With 30 mV of
-comparator offset and 10 mV of common-mode error the first OTA needs
-+-0.64 V at these peaks, inside the +-0.7 V over which `ota_dc` reads its
-gain.
+picks up, so both are given as bounds. The record at ss_1v7_105c prefers
+code 0, as the model does, and the one at tt_1v8_27c code 2, 0.33 dB above
+code 0. A record of 4,096 cycles resolves the codes coarsely, and a trim on
+a part runs on the part's own 262,144-cycle capture. With one bias cell for
+both stages the same records read 73.31 and 75.67 dB at code 0, and with
+the plain bias cell for each stage 70.41 and 73.27 dB. The band of a
+4,096-cycle record holds 32 bins, and its quantization noise depends on the
+exact sequence of decisions: the ideal cascade of the model under the same
+tone, with offsets of 0.2 and 2 mV rms and a first-stage leak of up to 2e-4
+drawn anew 40 times, reads 71.80 dB on average with a standard deviation of
+1.67 dB, from 68.44 to 75.62 dB (`bench/sine_spread.py`, model). Every
+record lies in that range. With 30 mV of comparator offset and 10 mV of
+common-mode error the first OTA needs +-0.64 V at these peaks, inside the
++-0.7 V over which `ota_dc` reads its gain.
 
 ## 3 Model and trim
 
@@ -268,19 +283,19 @@ the extracted cells, and are never typed in.
   chosen code for inputs from -60 to -1 dBFS.
 
 The first integrator leaks because its OTA's gain is finite, and the trim
-exists for that leak. The fit reads it at 25 ppm at tt_1v8_27c, 86 ppm at
-ss_1v7_105c, 71 ppm at ss_1v7_m40c and -62 ppm at ff_1v9_m40c, with
-standard errors of 3 to 5 ppm, all far below the 244 ppm of one trim step,
+exists for that leak. The fit reads it at 27 ppm at tt_1v8_27c, 83 ppm at
+ss_1v7_105c, 66 ppm at ss_1v7_m40c and -63 ppm at ff_1v9_m40c, with
+standard errors of 2.5 to 5.4 ppm, all far below the 244 ppm of one trim step,
 so the trim chooses code 0 at every corner. This is far below Cs/(Cf A0)
 from the DC gain that `ota_dc` reads (175 ppm at tt_1v8_27c). `int1_leak`
 (`make leak`, `runs/leak.txt`, on the extractions of every drawn cell)
 shows why: it holds the first integrator at +-0.2, 0.4 and 0.6 V with the
 DAC taking back what the input brings, and reads the integrator's own decay
-and its summing node. The decay reads 28 to 38 ppm at tt_1v8_27c, 86 to
-96 ppm at ss_1v7_105c, 99 to 102 ppm at ss_1v7_m40c and -18 to +1 ppm at
-ff_1v9_m40c. It agrees with the fit within 10 ppm at the first two corners,
-and lies 30 and 45 ppm above it at the two cold ones, an eighth of a trim
-step or less. At the end of p2 the OTA's input error is still rising
+and its summing node. The decay reads 28 to 37 ppm at tt_1v8_27c, 87 to
+96 ppm at ss_1v7_105c, 99 to 102 ppm at ss_1v7_m40c and -19 to +1 ppm at
+ff_1v9_m40c. It agrees with the fit within 13 ppm at the first two corners,
+and lies 33 to 36 ppm above it at ss_1v7_m40c and 44 to 64 ppm above it at
+ff_1v9_m40c, a quarter of a trim step or less. At the end of p2 the OTA's input error is still rising
 toward its DC value, so its gain in place is about 75 dB at tt_1v8_27c,
 7 dB above the DC gain, and the error that leaves with the sampling
 capacitors gives 81 to 110 ppm over the corners. The integrator loses about
@@ -352,6 +367,7 @@ are the second fingers of its common-centroid input pair and two dummies.
 | `sw1` | 101.2 x 71.6 um | 52 and 52 | p side left of the axis and n side its mirror image; clock buffers and DAC gating in one row at the bottom, each inverter's PMOS and NMOS at mirror places; a vss track between the clock band and the switch row, and another under the summing-node and top-plate tracks at the top |
 | `sw2` | 150.2 x 85.6 um | 88 and 88 | as sw1, with the second DAC's gating and switches |
 | `bias` | 49.6 x 78.8 um | 17 and 17 | NMOS row with the resistor block, XMNCP and the common-centroid quad XMN2A, XMN2B, XMN1, XMN2C, XMN2D, then the cascode legs and the start-up; PMOS row with XMP1, XMP2 (the diode, in the middle) and XMPCN side by side, then XMCP1, XMCP2 and the start-up pair |
+| `bias1` | 61.4 x 78.8 um | 17 and 23 | as bias, with XMNCP, XMCP1 and XMCP2 in three fingers of their widths and the rest of the NMOS row moved right with the longer PMOS row |
 
 The first integrator's array holds the 12 active 0.5 pF units in a 4 x 3
 grid inside a ring of 18 dummies, which are shorted and tied to vss, and the
@@ -378,7 +394,9 @@ each side stands in the other side's half, so its outer rows cross four
 tracks in a channel and its channels are 3.3 um taller.
 
 The resistor of the bias is two res_high_po_1p41 segments of 5.68 um in
-series between two shorted dummy segments (design failures 6.14). The
+series between two shorted dummy segments (design failures 6.14).
+`layout/bias1.tcl` runs the script of `bias` with three fingers in each
+device of the vcp leg, so the two cells differ only there. The
 switch cells need no dummies: their p and n halves extract exactly alike,
 the clocks reach the switch gates on metal4 from below and meet the
 summing-node and top-plate nets only inside the switches, and the input
@@ -407,6 +425,7 @@ within 0.1 fF.
 | `sw1` | ctp, sump, cbp | 23.6, 14.6, 24.9 fF | 0.02 fF from ctp to the input |
 | `sw2` | ctp, sump, bsp | 26.6, 16.8, 26.3 fF | 0.02 fF from ctp to the input |
 | `bias` | vbn, vbp, vcn, vcp | 52.2, 60.1, 30.8, 32.9 fF | 23 fF from vbp to vdd, 14 fF from vbn to vss |
+| `bias1` | vbn, vbp, vcn, vcp | 62.8, 62.2, 32.2, 58.5 fF | 23 fF from vbp to vdd, 20 fF from vbn to vss, 17 fF from vcp to vdd |
 
 The times of the layout steps are given below: `make layout` from
 `/usr/bin/time`, the others as wall times of single-threaded checks in
@@ -426,6 +445,7 @@ The other cells are pictured below.
 ![sw1 layout](doc/sw1_layout.png)
 ![sw2 layout](doc/sw2_layout.png)
 ![bias layout](doc/bias_layout.png)
+![bias1 layout](doc/bias1_layout.png)
 
 ## 6 Use
 
@@ -465,8 +485,8 @@ Yosys with its slang reader, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off command installed on the machine. `signoff run signoff/hokan_mash.toml` runs every bench at
 every corner on the extracted cells and holds each figure to the
 specification, and each drawn cell's own configuration (`signoff/int1.toml`,
-`int2`, `comparator`, `sw1`, `sw2` and `bias`) signs it: DRC, LVS,
-extraction and its rows on the extraction. Only a last
+`int2`, `comparator`, `sw1`, `sw2` and `bias`, which signs both bias cells)
+signs it: DRC, LVS, extraction and its rows on the extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
@@ -492,7 +512,12 @@ because KLU breaks `.noise`.
 | `int1_offset`, 54 cycles | tt_1v8_27c | 42 s | 9 |
 | `comp_decide`, trip search and four decisions | tt_1v8_27c | 33 s, 27 s | 13 |
 | `int2_step` | ss_1v7_m40c | 22 s | 4 |
+| `int1_step`, 43 cycles of the modulator with two held p2 phases, tmax 0.2 ns | tt_1v8_27c | 149 s (KLU) | 8 |
 | `logic_flow`, stock OpenROAD flow | | about 110 s | 1 |
+
+The `int1_step` time was taken on the modulator with its two bias cells,
+and the others before, with one bias cell for both stages, which has 23
+devices fewer.
 
 Drawing the comparators, switches, bias and second integrator left the
 device count of every bench nearly as it was, because those cells are drawn
@@ -503,13 +528,15 @@ signoff/hokan_mash.toml` alone took 104 CPU-minutes (`/usr/bin/time`, -j 8),
 with one corner of `model_sndr` and the runs of its model fault stopped
 early, against about 106 for the whole of CI before.
 
-`.ci/run` on a clean clone, with an empty HOME, took 18 min 26 s on 8
-cores and 99.6 CPU-minutes (`/usr/bin/time`, 2026-12-23). Of the elapsed
-time, the spec check of `signoff/hokan_mash.toml` took 647 s and its two
-planted faults 214 s, and the six configurations of the drawn cells about
-5 minutes together. A second clean-clone run on the final commit took
-19 min 56 s and 104.6 CPU-minutes. On a machine of 2 cores the same run
-needs about 55 minutes.
+`.ci/run` on a clean clone, with an empty HOME, took 22 min 21 s on 8
+cores and 123.1 CPU-minutes (`/usr/bin/time`, 2026-12-23). Of the elapsed
+time, the spec check of `signoff/hokan_mash.toml` took 788 s and its two
+planted faults 245 s, and the six configurations of the drawn cells about
+6 minutes together. The whole modulator in `int1_step` and the two bias
+cells in every modulator bench and in `bias_start` added about 18
+CPU-minutes to the 104.6 of the last run on one shared bias cell. On a
+machine of 2 cores the same run needs about 65 minutes.
+
 ## 9 Departures from the plan
 
 The architecture's ports and budgets are followed except as listed here.
@@ -524,6 +551,7 @@ The architecture's ports and budgets are followed except as listed here.
 | Fit record | not given | 108 cycles, 24 of them warm-up | about 2 minutes of CPU a fit, and CI fits every corner twice and three times under the model's fault |
 | First-stage DAC gain | one gain for input and DAC | a gain of its own, as the second stage has | the DAC's gain runs 0.11% above the input's at ff_1v9_m40c (design failures 7.14) |
 | Replay input | the input | the input on the sampling capacitors' bottom plates | the plates lag the source through its resistance (design failures 7.10) |
+| Bias | one cell for both integrators | bias1 for the first, with three times the vcp leg, and bias for the second | the step of each OTA moved the shared cascode bias and slowed the first integrator's settling to the 40 ns limit, and a vcp of its own needs the stronger leg to hold the first output's common mode at the end of p2 (design failures 8.1) |
 | Replay budget | offset 50 uV, gain 1% and pole 1e-4 spend 2.8, 2.7 and 1.5 mV | on the replay record at ss_1v7_m40c they move it by 2.9, 4.9 and 0.9 mV rms | the shares add to 8.7 mV against 8 mV, so the fit is held to them as standard errors, which run far below them |
 
 ## 10 Status
@@ -531,11 +559,14 @@ The architecture's ports and budgets are followed except as listed here.
 What is not built or not met yet is listed, with its best figure, in
 `signoff/pending`, which CI prints. It lists nothing: every configuration
 ends SIGNOFF PASS, and every analog leaf cell is drawn, extracted and signed
-by its own configuration. Not run in CI: the crossings, the sine records and
+by its own configuration, bias1 by that of bias. Not run in CI: the crossings, the sine records and
 the leak probe, which are make targets with their records under `runs/`.
 Not run at all: the crossings under mismatch, and the sine records at the
 other two corners. The noise in the model is an estimate from static-phase
 `.noise` runs, and the transistor records hold no thermal noise, because
-ngspice's transient devices are silent. The second integrator's settling
-row is met with 0.15 ns to spare at ss_1v7_m40c, where its step is limited
-by the OTA's slew current at the cold corner's bias.
+ngspice's transient devices are silent. The first integrator's settling
+in the running modulator is met with 0.7 ns to spare at ss_1v7_m40c. The
+second integrator's settling row is met with 0.15 ns to spare there, where
+its step is limited by the OTA's slew current at the cold corner's bias.
+`int2_step` runs that integrator on a bias cell of its own, as in the
+modulator, but not inside the running modulator.

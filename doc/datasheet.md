@@ -39,7 +39,7 @@ The cancellation logic `mash_cancel` has the ports below.
 
 ## 3 Operating conditions
 
-Every row is held at the corners below, with vcm = 0.9 V, vrefp = 1.3 V and vrefn = 0.5 V from the bench. Full scale is 0.8 V differential peak.
+Every row is held at the corners below, with vcm = 0.9 V, vrefp = 1.3 V and vrefn = 0.5 V from the bench, each driven through at most 20 ohm as in every bench that holds the switch cells. Full scale is 0.8 V differential peak.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -54,39 +54,40 @@ The modulator's rows are listed below, with signoff's worst figure and the corne
 
 | Row | Description | Limit | Worst figure (signoff) | Status | Source |
 |---|---|---|---|---|---|
-| ota_dc_gain | OTA open-loop DC gain, extracted | >= 60 dB | 64.0639 dB (at least 60) at ss_1v7_105c; 4 values from 64.064 to 69.923 | pass | extracted bias, int1, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| int1_settling | First-integrator full-scale step settled to 0.1%, extracted | <= 40 ns | 38.331 ns (at most 40) at ss_1v7_m40c; 4 values from 23.994 to 38.331 | pass | extracted bias, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| int_phase_margin | Phase margin of each integrating loop | >= 60 deg | 65.9872 deg (at least 60) at ff_1v9_m40c; 8 values from 65.987 to 81.043 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| cmfb_phase_margin | Phase margin of each common-mode feedback loop | >= 45 deg | 88.6294 deg (at least 45) at ss_1v7_m40c; 8 values from 88.629 to 91.878 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| bias_startup | Bias current within 2% of final, after the supply reaches 95% | <= 5 us | 1.23501 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 1.235 | pass | extracted bias, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| dc_error_typical | Cancelled output error, 0.3 FS DC input, sinc2 over the last 160 of 200 cycles | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| dc_error | Cancelled output error, 0.3 FS DC input, at every corner | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.0625 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| dc_error_mismatch | Cancelled output error, 0.3 FS DC input, over mismatch | <= 1 %FS | 0.0938 %FS (at most 1) at tt_1v8_27c sample 5; 5 values from 0.0625 to 0.0938 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| power | Supply power of the running modulator | <= 3 mW | 1.62115 mW (at most 3) at tt_1v8_27c | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| sndr_trimmed | Model SNDR at -6 dBFS over 78.125 kHz, after trim | >= 68 dB | 72.639 dB (at least 68) at ss_1v7_m40c; 4 values from 72.639 to 72.908 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| sndr_trimmed_stretch | Model SNDR after trim, stretch goal | >= 74 dB | 72.639 dB at ss_1v7_m40c | missed (stretch) | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| sndr_untrimmed | Model SNDR at -6 dBFS with trim code 0, printed | printed | 72.86 dB at tt_1v8_27c | measured (stretch) | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| model_agreement | Model replaying the transistor bitstream, rms error of the first-integrator output over 200 cycles | <= 1 %FS | 0.1654 %FS (at most 1) at ss_1v7_m40c; 4 values from 0.0774 to 0.1654 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| ota_dc_gain | OTA open-loop DC gain, extracted | >= 60 dB | 64.0634 dB (at least 60) at ss_1v7_105c; 4 values from 64.063 to 69.923 | pass | extracted bias1, int1, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int1_settling | First-integrator full-scale step settled to 0.1%, extracted | <= 40 ns | 39.305 ns (at most 40) at ss_1v7_m40c; 4 values from 24.16 to 39.305 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int_phase_margin | Phase margin of each integrating loop | >= 60 deg | 65.9747 deg (at least 60) at ff_1v9_m40c; 8 values from 65.975 to 81.043 | pass | extracted bias, bias1, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| cmfb_phase_margin | Phase margin of each common-mode feedback loop | >= 45 deg | 88.5807 deg (at least 45) at ss_1v7_m40c; 8 values from 88.581 to 91.548 | pass | extracted bias, bias1, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| bias_startup | Bias current within 2% of final, after the supply reaches 95% | <= 5 us | 0.612694 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 0.61269 | pass | extracted bias, bias1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| dc_error_typical | Cancelled output error, 0.3 FS DC input, sinc2 over the last 160 of 200 cycles | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| dc_error | Cancelled output error, 0.3 FS DC input, at every corner | <= 1 %FS | 0.0625 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.0625 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| dc_error_mismatch | Cancelled output error, 0.3 FS DC input, over mismatch | <= 1 %FS | 0.125 %FS (at most 1) at tt_1v8_27c sample 4; 5 values from 0.0625 to 0.125 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| power | Supply power of the running modulator | <= 3 mW | 1.83762 mW (at most 3) at tt_1v8_27c | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| sndr_trimmed | Model SNDR at -6 dBFS over 78.125 kHz, after trim | >= 68 dB | 72.698 dB (at least 68) at ff_1v9_m40c; 4 values from 72.698 to 72.818 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| sndr_trimmed_stretch | Model SNDR after trim, stretch goal | >= 74 dB | 72.698 dB at ff_1v9_m40c | missed (stretch) | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| sndr_untrimmed | Model SNDR at -6 dBFS with trim code 0, printed | printed | 72.725 dB at tt_1v8_27c | measured (stretch) | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| model_agreement | Model replaying the transistor bitstream, rms error of the first-integrator output over 200 cycles | <= 1 %FS | 0.1503 %FS (at most 1) at ss_1v7_m40c; 4 values from 0.084 to 0.1503 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | logic_bench | Self-checking RTL bench failures | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | logic_reset | Outputs unknown after reset | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | logic_routing | Routing violations of the logic | <= 0 | 0 (at most 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | logic_setup | Worst setup slack of the logic | >= 0 ns | 46.8666 ns (at least 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | logic_hold | Worst hold slack of the logic | >= 0 ns | 0.1071 ns (at least 0) at tt_1v8_27c | pass | RTL and routed logic, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| stage1_decisions | Cycles where d1 disagrees with the sign of v1 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| stage2_decisions | Cycles where d2 disagrees with the sign of v2 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| stage2_function | One-step replay of the second integrator from measured v1, v2, d1, d2, rms error | <= 1 %FS | 0.0963 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.0616 to 0.0963 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| stage2_model_agreement | Model replaying v2 from the measured v1, d1 and d2, rms error over 200 cycles | <= 1 %FS | 0.3195 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.1819 to 0.3195 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| replay_common_mode | Common mode of either integrator at the end of the replay's 40 warm-up cycles | <= 5 mV | 3.388 mV (at most 5) at ss_1v7_m40c; 4 values from 0.32 to 3.388 | pass | extracted bias, cmfb_sc, comparator, int1, int2, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| powerup_common_mode | Mean common-mode error of either integrator, cycles 60 to 139 after a 1 us supply ramp from rest | <= 5 mV | 1.758 mV (at most 5) at ff_1v9_m40c; 4 values from 0.703 to 1.758 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| powerup_common_mode_ripple | Largest common-mode error of either integrator in any cycle from 60 to 139 after power-up | <= 5 mV | 4.119 mV (at most 5) at ss_1v7_m40c; 4 values from 2.094 to 4.119 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| powerup_dc_error | Cancelled output error after power-up from rest, 0.3 FS DC input, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS (at most 1) at tt_1v8_27c; 4 values from 0 to 0.125 | pass | extracted bias, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| hold_phase_margin | Phase margin of each integrator's loop in p1, with its own and the next stage's p1 loads | >= 45 deg | 50.6999 deg (at least 45) at ff_1v9_m40c; 8 values from 50.7 to 69.716 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| gap_phase_margin | Phase margin of each integrator's loop in the non-overlap gap, every switch open | >= 45 deg | 50.6949 deg (at least 45) at ff_1v9_m40c; 8 values from 50.695 to 54.392 | pass | extracted bias, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage1_decisions | Cycles where d1 disagrees with the sign of v1 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage2_decisions | Cycles where d2 disagrees with the sign of v2 beyond 30 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage2_function | One-step replay of the second integrator from measured v1, v2, d1, d2, rms error | <= 1 %FS | 0.0951 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.0617 to 0.0951 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| stage2_model_agreement | Model replaying v2 from the measured v1, d1 and d2, rms error over 200 cycles | <= 1 %FS | 0.3194 %FS (at most 1) at ff_1v9_m40c; 4 values from 0.1837 to 0.3194 | pass | model fitted on the extracted integrators, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| replay_common_mode | Common mode of either integrator at the end of the replay's 40 warm-up cycles | <= 5 mV | 2.496 mV (at most 5) at ss_1v7_m40c; 4 values from 0.664 to 2.496 | pass | extracted bias, bias1, cmfb_sc, comparator, int1, int2, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| bias1_startup | First-stage bias current within 2% of final, after the supply reaches 95% | <= 5 us | 0.633062 us (at most 5) at ss_1v7_m40c dut=1 ramp_us=1; 8 values from 0 to 0.63306 | pass | extracted bias, bias1, ota_fc, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| powerup_common_mode | Mean common-mode error of either integrator, cycles 60 to 139 after a 1 us supply ramp from rest | <= 5 mV | 1.848 mV (at most 5) at ff_1v9_m40c; 4 values from 0.407 to 1.848 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| powerup_common_mode_ripple | Largest common-mode error of either integrator in any cycle from 60 to 139 after power-up | <= 5 mV | 2.917 mV (at most 5) at ss_1v7_m40c; 4 values from 1.584 to 2.917 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| powerup_dc_error | Cancelled output error after power-up from rest, 0.3 FS DC input, sinc2 over cycles 60 to 139 | <= 1 %FS | 0.125 %FS (at most 1) at ss_1v7_m40c; 4 values from 0 to 0.125 | pass | extracted bias, bias1, comparator, int1, int2, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| hold_phase_margin | Phase margin of each integrator's loop in p1, with its own and the next stage's p1 loads | >= 45 deg | 50.6999 deg (at least 45) at ff_1v9_m40c; 8 values from 50.7 to 69.704 | pass | extracted bias, bias1, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| gap_phase_margin | Phase margin of each integrator's loop in the non-overlap gap, every switch open | >= 45 deg | 50.6949 deg (at least 45) at ff_1v9_m40c; 8 values from 50.695 to 54.384 | pass | extracted bias, bias1, cmfb_sc, comparator, ota_fc, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | comparator_decision | Comparator decision time at 1 mV from its trip point | <= 3 ns | 1.52872 ns (at most 3) at ss_1v7_m40c; 4 values from 0.85498 to 1.5287 | pass | extracted comparator, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | comparator_sign | Comparator decisions of the wrong sign at 1 mV | <= 0 | 0 (at most 0) at tt_1v8_27c; 4 values from 0 to 0 | pass | extracted comparator, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | comparator_offset | Comparator trip point over mismatch, mean minus and plus 3 sigma | -30 to 30 mV | 11.79296 mV (at least -30, at most 30) at tt_1v8_27c, 3sigma of 5 samples; 2 values from -11.772 to 11.793 | pass | extracted comparator, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| int1_offset_mismatch | First-integrator input-referred offset over mismatch, sigma | <= 2 mV | 0.6542214 mV (at most 2) at tt_1v8_27c, sigma of 5 samples | pass | extracted bias, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
-| int1_offset | First-integrator input-referred offset without mismatch | -2 to 2 mV | -0.019823 mV (at least -2, at most 2) at ff_1v9_m40c; 4 values from -0.019823 to -0.010753 | pass | extracted bias, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int1_offset_mismatch | First-integrator input-referred offset over mismatch, sigma | <= 2 mV | 0.7173228 mV (at most 2) at tt_1v8_27c, sigma of 5 samples | pass | extracted bias1, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
+| int1_offset | First-integrator input-referred offset without mismatch | -2 to 2 mV | -0.0192112 mV (at least -2, at most 2) at ff_1v9_m40c; 4 values from -0.019211 to -0.013193 | pass | extracted bias1, comparator, int1, sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 | switch_ron | Largest on-resistance of any switch path of sw1 and sw2 | <= 1000 ohm | 689.625 ohm (at most 1000) at ss_1v7_m40c; 4 values from 468.96 to 689.62 | pass | extracted sw1, sw2, signoff run signoff/hokan_mash.toml, 2026-12-23 |
 
 Every drawn cell is also signed by a configuration of its own, on its extraction at the same corners.
@@ -95,8 +96,8 @@ The rows of `signoff/int1.toml` are listed below.
 
 | Row | Description | Limit | Worst figure (signoff) | Status | Source |
 |---|---|---|---|---|---|
-| ota_dc_gain | OTA open-loop DC gain inside the extracted first integrator | >= 60 dB | 64.0638 dB (at least 60) at ss_1v7_105c; 4 values from 64.064 to 69.924 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-23 |
-| int1_settling | Extracted first-integrator full-scale step settled to 0.1% | <= 40 ns | 36.988 ns (at most 40) at ss_1v7_m40c; 4 values from 23.543 to 36.988 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-23 |
+| ota_dc_gain | OTA open-loop DC gain inside the extracted first integrator | >= 60 dB | 64.0692 dB (at least 60) at ss_1v7_105c; 4 values from 64.069 to 69.919 | pass | extracted int1, signoff run signoff/int1.toml, 2026-12-23 |
+| int1_settling | Extracted first-integrator full-scale step settled to 0.1% | <= 40 ns | 38.1962 ns (at most 40) at ss_1v7_m40c; 4 values from 23.731 to 38.196 | pass | extracted int1, int2, signoff run signoff/int1.toml, 2026-12-23 |
 
 The rows of `signoff/int2.toml` are listed below.
 
@@ -126,8 +127,10 @@ The rows of `signoff/bias.toml` are listed below.
 
 | Row | Description | Limit | Worst figure (signoff) | Status | Source |
 |---|---|---|---|---|---|
-| bias_startup | Extracted bias current within 2% of final, after the supply reaches 95% | <= 5 us | 1.23501 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 1.235 | pass | extracted bias, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
-| bias_current | Supply current of the extracted bias cell, settled | <= 110 uA | 81.9683 uA (at most 110) at ss_1v7_105c ramp_us=1; 8 values from 55.428 to 81.968 | pass | extracted bias, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
+| bias_startup | Extracted bias current within 2% of final, after the supply reaches 95% | <= 5 us | 0.612694 us (at most 5) at ss_1v7_m40c ramp_us=1; 8 values from 0 to 0.61269 | pass | extracted bias, bias1, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
+| bias_current | Supply current of the extracted bias cell, settled | <= 110 uA | 81.9114 uA (at most 110) at ss_1v7_105c ramp_us=1; 8 values from 55.423 to 81.911 | pass | extracted bias, bias1, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
+| bias1_startup | Extracted first-stage bias current within 2% of final, after the supply reaches 95% | <= 5 us | 0.633062 us (at most 5) at ss_1v7_m40c dut=1 ramp_us=1; 8 values from 0 to 0.63306 | pass | extracted bias, bias1, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
+| bias1_current | Supply current of the extracted first-stage bias cell, settled | <= 165 uA | 122.43 uA (at most 165) at ss_1v7_105c dut=1 ramp_us=1; 8 values from 82.283 to 122.43 | pass | extracted bias, bias1, ota_fc, signoff run signoff/bias.toml, 2026-12-23 |
 
 ## 5 Trim
 
@@ -135,12 +138,12 @@ The first integrator leaks because its OTA's gain is finite, and the trim sets t
 
 | Corner | Fitted leak (ppm) | Probe: decay and summing-node error (ppm) | Chosen code | SNDR, code 0 (dB) | SNDR, chosen code (dB) |
 |---|---|---|---|---|---|
-| tt_1v8_27c | 25 | 32 and 85 | 0 | 72.86 | 72.86 |
-| ss_1v7_105c | 86 | 86 and 102 | 0 | 72.91 | 72.91 |
-| ss_1v7_m40c | 71 | 102 and 98 | 0 | 72.64 | 72.64 |
-| ff_1v9_m40c | -62 | -18 and 82 | 0 | 72.68 | 72.68 |
+| tt_1v8_27c | 27 | 32 and 85 | 0 | 72.72 | 72.72 |
+| ss_1v7_105c | 83 | 87 and 102 | 0 | 72.81 | 72.81 |
+| ss_1v7_m40c | 66 | 102 and 98 | 0 | 72.82 | 72.82 |
+| ff_1v9_m40c | -63 | -19 and 82 | 0 | 72.70 | 72.70 |
 
-The worst corner is ss_1v7_m40c. The plots below give the SNDR against code at every corner, and the output spectrum and the SNDR against input level at ss_1v7_m40c, all from the model. The model clips nothing, so its SNDR near full scale holds only while the integrators stay within their range (v1 reaches 0.6 V at -6 dBFS on transistors, section 6).
+The worst corner is ff_1v9_m40c. The plots below give the SNDR against code at every corner, and the output spectrum and the SNDR against input level at ff_1v9_m40c, all from the model. The model clips nothing, so its SNDR near full scale holds only while the integrators stay within their range (v1 reaches 0.6 V at -6 dBFS on transistors, section 6).
 
 ![SNDR against code](sndr_code.png)
 
@@ -154,12 +157,12 @@ The whole modulator ran on transistors, with its drawn cells extracted, under a 
 
 | Corner | SNDR, code 0 (dB) | Best code | HD2 (dBc) | HD3 (dBc) | Model SNDR, code 0 (dB) | Model code |
 |---|---|---|---|---|---|---|
-| tt_1v8_27c | 73.31 | 0 | -76.6 (bound) | -76.6 (bound) | 72.86 | 0 |
-| ss_1v7_105c | 75.67 | 0 | -79.1 (bound) | -79.1 (bound) | 72.91 | 0 |
+| tt_1v8_27c | 74.26 | 2 | -77.6 (bound) | -77.6 (bound) | 72.72 | 0 |
+| ss_1v7_105c | 73.82 | 0 | -77.2 (bound) | -77.2 (bound) | 72.81 | 0 |
 
 A harmonic marked as a bound does not stand 10 dB above the noise that a fit at its frequency picks up, and its level is that bound.
 
-At tt_1v8_27c the transistor record and the model both prefer code 0.
+At tt_1v8_27c the transistor record is best at code 2, 0.33 dB above code 0, where the model chose code 0. The held-level leak of `int1_leak` changes by only a few ppm from 0.2 to 0.6 V, so it does not explain the difference, and a record of 4,096 cycles resolves the codes coarsely. A trim on a part, from the part's own 262,144-cycle capture, finds the code that the part's own record prefers, here about code 2.
 
 At ss_1v7_105c the transistor record and the model both prefer code 0.
 
@@ -179,6 +182,7 @@ Every analog leaf cell is drawn in Magic from the kit's device generators, and o
 | sw1 | 7246 | 568 | `signoff/sw1.toml` |
 | sw2 | 12857 | 1109 | `signoff/sw2.toml` |
 | bias | 3911 | 302 | `signoff/bias.toml` |
+| bias1 | 4836 | 367 | `signoff/bias.toml` |
 
 ![int1 layout](int1_layout.png)
 ![int2 layout](int2_layout.png)
@@ -186,6 +190,7 @@ Every analog leaf cell is drawn in Magic from the kit's device generators, and o
 ![sw1 layout](sw1_layout.png)
 ![sw2 layout](sw2_layout.png)
 ![bias layout](bias_layout.png)
+![bias1 layout](bias1_layout.png)
 
 ## 8 Run times
 
@@ -194,41 +199,41 @@ The wall times of the checks of each signoff run are listed below.
 | Configuration | Check | Seconds |
 |---|---|---|
 | hokan_mash | lock | 0 |
-| hokan_mash | spec | 647 |
-| hokan_mash | faults | 214 |
+| hokan_mash | spec | 788 |
+| hokan_mash | faults | 245 |
 | int1 | lock | 0 |
-| int1 | drc | 16 |
-| int1 | lvs | 5 |
-| int1 | pex | 5 |
-| int1 | spec | 42 |
-| int1 | faults | 21 |
-| int2 | lock | 0 |
-| int2 | drc | 19 |
-| int2 | lvs | 6 |
+| int1 | drc | 24 |
+| int1 | lvs | 6 |
+| int1 | pex | 6 |
+| int1 | spec | 101 |
+| int1 | faults | 19 |
+| int2 | lock | 1 |
+| int2 | drc | 16 |
+| int2 | lvs | 5 |
 | int2 | pex | 5 |
-| int2 | spec | 48 |
+| int2 | spec | 47 |
 | comparator | lock | 0 |
-| comparator | drc | 5 |
+| comparator | drc | 4 |
 | comparator | lvs | 1 |
 | comparator | pex | 1 |
-| comparator | spec | 28 |
-| comparator | faults | 14 |
+| comparator | spec | 24 |
+| comparator | faults | 16 |
 | sw1 | lock | 0 |
-| sw1 | drc | 4 |
+| sw1 | drc | 5 |
 | sw1 | lvs | 1 |
 | sw1 | pex | 1 |
-| sw1 | spec | 2 |
+| sw1 | spec | 3 |
 | sw2 | lock | 0 |
 | sw2 | drc | 5 |
 | sw2 | lvs | 2 |
 | sw2 | pex | 2 |
-| sw2 | spec | 4 |
+| sw2 | spec | 3 |
 | bias | lock | 0 |
-| bias | drc | 10 |
-| bias | lvs | 5 |
-| bias | pex | 5 |
-| bias | spec | 15 |
-| bias | faults | 27 |
+| bias | drc | 9 |
+| bias | lvs | 4 |
+| bias | pex | 4 |
+| bias | spec | 21 |
+| bias | faults | 29 |
 
 ## 9 Open items
 
