@@ -534,8 +534,11 @@ time, the spec check of `signoff/hokan_mash.toml` took 788 s and its two
 planted faults 245 s, and the six configurations of the drawn cells about
 6 minutes together. The whole modulator in `int1_step` and the two bias
 cells in every modulator bench and in `bias_start` added about 18
-CPU-minutes to the 104.6 of the last run on one shared bias cell. On a
-machine of 2 cores the same run needs about 65 minutes.
+CPU-minutes to the 104.6 of the last run on one shared bias cell. A second
+clean-clone run, on the final commit, gave the same figures in every row
+and took 24 min 45 s and 133.3 CPU-minutes, the checks running slower on
+the shared machine. The run is 3 to 13 CPU-minutes over the aim of 120. On
+a machine of 2 cores it needs about 65 to 70 minutes.
 
 ## 9 Departures from the plan
 
